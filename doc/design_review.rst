@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan of the op-amp was reviewed once before any design work. The review found ten
+faults, and the plan was changed to answer each of them without easing any requirement.
+This document lists each finding with its severity, the answer in the plan and the test
+or run that will show the answer holds. Most of those runs belong to work not done yet,
+so each is named by its open item in ``signoff/pending``, and the item stays open until
+the run passes. The figures in the first table come from the review's own ngspice runs,
+recorded in *Design review of the op-amp plan*. They were not run again for this table.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - The first plan gave each composite 0.12 V, of which the lower device by itself
+       takes 0.08 to 0.15 V, so the upper device was pushed out of saturation. At tt,
+       27 C the fold sources had 15 mV left and the schematic gain dropped to 98 dB
+       from 111 dB. The output load had 0.04 V left at 0.81 V and 85 C, where the gain
+       was 76 to 78 dB, below the 80 dB row.
+     - serious
+     - Every composite is budgeted at V_X plus 4 kT/q, from 0.14 V (-40 C) to 0.22 V
+       (85 C), and a replica cascode bias holds the fold nodes that far below VDD
+       (the plan, section Operating point and headroom). The gain targets are 105 dB
+       or more at tt, 27 C, 0.9 V and 85 dB or more where the window run is worst
+       (the plan, section Gain, bandwidth and stability).
+     - ``nakprim:sizing:script``, by its V_DS check of every device at both
+       temperature ends and the gain it reports where the window run is worst. Then
+       ``opamp:spec:dc_gain`` on the extracted layout.
+   * - 2
+     - With the full composite budget the follower had no common-mode window at
+       0.81 V. A composite tail at fs, -40 C needed V_CM of 0.58 V or more, while the
+       output load at 85 C let OUT rise only to 0.54 to 0.59 V, so the V_CM of
+       0.6 V then planned failed at one end.
+     - serious
+     - The tail is one long device, since the specification asks for composites only
+       in the pair, the output stage and the loads. This lowers the input floor to
+       about 0.51 V. All benches hold the inputs at 0.55 V, and the simulated window
+       must contain that level with 25 mV to spare at each end.
+     - ``nakprim:sizing:script``, by the common-mode window run, at 0.81 V, over all
+       corners and both temperature ends.
+   * - 3
+     - The planted fault input_upper_as_lower costs the folded stage only 0.7 to
+       1.6 dB, from 111.0 dB down to 109.4 dB at tt and from 90.1 dB down to
+       88.6 dB at ff, 85 C, 0.81 V. The cascodes shield the pair's output
+       resistance, which sits in parallel with the fold sources, and the mirror sets
+       N1. The fault passes the 80 dB row.
+     - serious
+     - No fix that weakens the design. An unfolded stage would catch the fault, but it
+       leaves no common-mode window at 0.81 V and -40 C. The sizing work compares the
+       design with a cascoded pull-down at N1 and with quieter fold sources, and keeps
+       the stronger one. If the fault still passes, it is kept on the pending list
+       as a known miss, with the gain figures that explain it.
+     - ``nakprim:sizing:script``, by the input_upper_as_lower study on the schematic
+       at every corner. Then ``opamp:faults:input_upper_as_lower`` on the layout.
+   * - 4
+     - The 20 um2 area rule, applied to a whole composite, left about 8 um2 in the
+       lower device that sets the current. A 40-sample tt_mm run gave a sigma of
+       3.9 mV, and 20 um2 per lower device still gave 2.5 mV. An estimate built on
+       the kit's mismatch coefficients came to 4.5 to 4.8 mV, most of it from the
+       fold sources.
+     - serious
+     - Area rules apply to lower devices. Each lower device gets about 300 um2 in the
+       fold sources, 90 um2 in the mirror and 40 um2 in the input pair, for about
+       1.5 mV in all, within the area row. The second review changes how the fold
+       sources reach their share (see below).
+     - ``nakprim:sizing:script``, by the 40-sample Monte Carlo on the schematic. Then
+       ``opamp:spec:offset_sigma`` on the layout.
+   * - 5
+     - With the mirror_short_gain fault OUT sits at a rail and the loop gain never
+       crosses 0 dB. The unity-gain measure then finds nothing, the phase-margin
+       measure is built on it, and signoff voids the run, which does not count as a
+       catch.
+     - serious
+     - The ac bench reads the DC gain at 1 Hz, apart from the crossing. With no
+       crossing the deck reports 0 kHz and a phase margin of -180 degrees, which
+       fail their rows on a value. Measures that fail on a broken circuit go in the
+       bench's may_fail list.
+     - ``opamp:faults:mirror_short_gain``, plus a single run of that fault to check
+       that extraction still produces a netlist after LVS has failed.
+   * - 6
+     - A follower stepped by 0.3 V around V_CM cannot slew at 0.81 V. OUT tops out
+       near 0.59 V and the input pair turns off under about 0.51 V, so no process
+       reaches the 90 % point.
+     - serious
+     - The slew bench uses an inverting connection with the inputs held at V_CM, and
+       OUT steps 0.2 V down from V_CM and back. The specification's slew rows state
+       this connection.
+     - ``opamp:spec:slew_rise``, by the slew bench at all 63 points.
+   * - 7
+     - CI would not fit in its 60 minutes on two cores. Each ngspice run spends
+       about 4 s loading the kit's models. Six decks at 63 points took 41
+       core-minutes, and the three faults that re-run a row added 16, before DRC,
+       LVS and extraction.
+     - serious
+     - All AC figures share one deck, leaving the specification with three benches.
+       Every issue that adds to the flow times a whole CI run on two cores.
+     - The 2-core CI wall time recorded in each closing note.
+   * - 8
+     - Magic's default GDS output writes every contact cut. A ring of 21 um measured
+       31 KB and a MiM array of 8 by 8 units 422 KB, so the op-amp's GDS would be far
+       over the 50 KB file limit.
+     - serious
+     - The review proposed ``gds contacts true``. A later trial showed that this option
+       turns a whole contact area into a single via shape, which the DRC deck refuses
+       (via3.1_b on a MiM contact, licon.1 on a ring), so we keep the default writer.
+       Geometry that repeats is placed as instances, so each cell definition is
+       written once, and a MiM top plate takes a strip of cuts along one edge.
+     - ``make check`` fails when any built file is larger than 50 KB. The tcltest file
+       ``tests/check.test`` passes a file of 50 KB and fails one a byte larger.
+       ``nakprim:files:under_50kb`` stays open until every built file, the op-amp's
+       GDS included, passes the check.
+   * - 9
+     - The first plan wanted both the fold-node pole and the zero of eq. 9 three times
+       above the unity-gain frequency. A g_mc of 2.6 uS against 0.75 pF puts the zero
+       at 550 kHz at most, so that rule cannot be met. In simulation C_N1, mostly the
+       gate of M9, set the margin, at 48 degrees with 144 um2 of gate and 65 degrees
+       with half of it.
+     - minor
+     - We drop the rule. The zero uses the source transconductance I/(kT/q)
+       (*Gain and Bandwidth Enhancement in CMOS Low-Voltage Low-Power Operational
+       Amplifiers*, section 4), and the sizing script bounds the gate area of M9
+       against C_C.
+     - ``nakprim:sizing:script``, which sets the poles and the zero beside the
+       simulated phase margin. Then ``opamp:spec:phase_margin``.
+   * - 10
+     - With 20 um2 devices, the input noise at 1 kHz, white and flicker together, was
+       about 270 nV/rtHz at 27 C and 320 nV/rtHz at 85 C. The stretch row allows
+       300 nV/rtHz.
+     - minor
+     - The fold sources and the mirror get long lower devices with a low g_m/I_D,
+       which the offset fix of finding 4 needs as well. The second review moves the
+       fold sources back toward weak inversion (see below).
+     - ``opamp:spec:noise_1k``, by the ac bench's noise figure at all 63 points.
+
+Second review
+-------------
+
+A second review of the plan (issue 6) raised further cases. This section holds each one
+that has been studied, with its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 6.1
+     - At sf, -40 C and 0.81 V, a point the plan's node table leaves out, the PMOS
+       bias diode MB2 sized like the planned fold sources (g_m/I_D near 10 V^-1) needs
+       more V_SG than the supply leaves after MB1. VBP collapses and with it every
+       PMOS current. VBPC is tight at the same point.
+     - serious
+     - The case holds, with a larger shortfall than it states (*PMOS bias headroom
+       at sf, -40 C*). In that study's run the planned diode needs 0.834 V at
+       100 nA and the branch carries 51.9 nA. A lower device of W/L 8 per 100 nA
+       carries 99.4 nA and leaves MB1 0.159 V. The VBPC
+       part was not simulated. The plan is not changed yet. The rule from the study
+       goes to the sizing work, which also regains the fold sources' offset through
+       area and checks noise again.
+     - ``nakprim:sizing:script``, by the bias and cascode bias branches at sf, -40 C,
+       0.81 V and the schematic Monte Carlo. Then ``opamp:spec:offset_sigma`` and
+       ``opamp:spec:noise_1k``.

@@ -1,0 +1,74 @@
+# SKY130 rules and devices for the nakprim drawing engine
+
+namespace eval ::nakprim::kit {
+    variable name sky130
+    variable rules [dict create]
+    variable devices [dict create]
+    variable taps [dict create]
+
+    # Grid
+    dict set rules grid          0.005  ;# manufacturing grid
+
+    # Diffusion and tap
+    dict set rules difftap.3     0.27   ;# diffusion spacing
+    dict set rules difftap.8     0.18   ;# n-well enclosure of p-diffusion
+    dict set rules difftap.10    0.18   ;# n-well enclosure of n-tap
+    dict set rules nwell.1       0.84   ;# n-well width
+
+    # Poly
+    dict set rules poly.1a       0.15   ;# poly width
+    dict set rules poly.2        0.21   ;# poly spacing
+    dict set rules poly.4        0.075  ;# poly to diffusion spacing
+    dict set rules poly.7        0.25   ;# diffusion extension beyond gate
+    dict set rules poly.8        0.13   ;# poly extension beyond diffusion
+
+    # Local interconnect contact
+    dict set rules licon.1       0.17   ;# licon size
+    dict set rules licon.2       0.17   ;# licon spacing
+    dict set rules licon.5c      0.06   ;# diffusion enclosure of licon, one direction
+    dict set rules licon.8a      0.08   ;# poly enclosure of licon, one direction
+    dict set rules licon.8       0.05   ;# poly enclosure of licon
+    dict set rules licon.11      0.055  ;# diffusion licon to gate spacing
+    dict set rules licon.14      0.19   ;# poly licon to diffusion spacing
+    dict set rules licon.9+psdm.5a 0.235 ;# poly licon to p-diffusion
+
+    # Local interconnect
+    dict set rules li.1          0.17   ;# li width
+    dict set rules li.3          0.17   ;# li spacing
+    dict set rules li.5          0.08   ;# li enclosure of licon, two opposite sides
+
+    # Metal1 contact
+    dict set rules ct.1          0.17   ;# mcon size
+    dict set rules ct.2          0.19   ;# mcon spacing
+
+    # Metal1
+    dict set rules m1.1          0.14   ;# metal1 width
+    dict set rules m1.2          0.14   ;# metal1 spacing
+    dict set rules m1.4          0.03   ;# metal1 enclosure of mcon
+    dict set rules m1.5          0.06   ;# metal1 enclosure of mcon, two adjacent sides
+
+    # Library choices, not kit rules
+    dict set rules ring.clearance      0.40  ;# ring inner edge to any drawn shape
+    dict set rules ring.contact_pitch  1.00  ;# tap contact pitch along the ring
+    dict set rules row.contact_pitch   1.00  ;# diffusion contact pitch along a finger
+    dict set rules row.spacing         0.25  ;# extra room between stacked rows
+
+    # Devices
+    dict set devices nfet_01v8_lvt {
+        model sky130_fd_pr__nfet_01v8_lvt kind mos w_min 0.42 l_min 0.15
+        gate nfetlvt diff ndiff contact ndc well {} tap ptap contact_space licon.14
+    }
+    dict set devices pfet_01v8_lvt {
+        model sky130_fd_pr__pfet_01v8_lvt kind mos w_min 0.42 l_min 0.35
+        gate pfetlvt diff pdiff contact pdc well nwell tap ntap contact_space licon.9+psdm.5a
+    }
+
+    # Layers as Magic saves them, for the ring and dummy check
+    variable lambda_um 0.01
+    variable tap_layers {psubdiff psubdiffcont nsubdiff nsubdiffcont}
+    variable gate_layers {nmos pmos nmoslvt pmoslvt pmoshvt pmosmvt nnmos}
+
+    # Guard-ring taps
+    dict set taps ptap {diff psd contact psc well {} net VSS}
+    dict set taps ntap {diff nsd contact nsc well nwell net VDD}
+}

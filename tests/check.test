@@ -1,0 +1,141 @@
+# Ring and dummy check
+source [file join [file dirname [info script]] common.tcl]
+
+# Ring of four tap sides around 0..1000 x 0..600, in 5 nm units
+proc ring_sides {} {
+    dict create \
+        bottom {-58 -58 1058 0} top {-58 600 1058 658} \
+        left {-58 0 0 600} right {1000 0 1058 600}
+}
+
+proc ring_layout {name sides {extra {}}} {
+    set rects [dict values $sides]
+    set sections [dict merge [dict create psubdiff $rects] $extra]
+    write_mag [file join $::scratch $name.mag] $sections {{comment 0 0 1000 600 nakprim_ring}}
+}
+
+# A row of active fingers from x 400 to 600, dummies at 300 and 660
+proc row_layout {name gates} {
+    write_mag [file join $::scratch $name.mag] \
+        [dict create psubdiff [dict values [ring_sides]] nmoslvt $gates ndiff {{260 200 720 400}}] \
+        {{comment 0 0 1000 600 nakprim_ring} {comment 400 200 600 400 nakprim_row}}
+}
+
+proc findings {path} {
+    join [nakprim::check_layout $path] \n
+}
+
+set row_gates {{300 200 330 400} {400 200 430 400} {570 200 600 400} {660 200 690 400}}
+
+test ring-closed "a closed ring passes" -body {
+    findings [ring_layout closed [ring_sides]]
+} -result {}
+
+foreach side {bottom top left right} {
+    test ring-open-$side "a ring without its $side side fails" -body {
+        findings [ring_layout no_$side [dict remove [ring_sides] $side]]
+    } -match glob -result "*ring around*is open near*"
+}
+
+test ring-gap-one-unit "a gap of one grid unit fails" -body {
+    set sides [ring_sides]
+    dict set sides right {1000 0 1058 599}
+    findings [ring_layout gap $sides]
+} -match glob -result "*is open near (5.1*, 2.99*) um*"
+
+test ring-gap-place "the place named is at the gap, on the left side" -body {
+    set sides [ring_sides]
+    dict set sides left {-58 0 0 280}
+    dict set sides left_top {-58 320 0 600}
+    findings [ring_layout gap_left $sides]
+} -match glob -result "*open near (-0.1*, 1.5*) um*"
+
+test ring-contacts "tap split into diffusion and contact tiles still closes" -body {
+    set sides [ring_sides]
+    dict set sides bottom {-58 -58 500 0}
+    findings [ring_layout split $sides [dict create psubdiffcont {{500 -58 534 0}} nsubdiff {{534 -58 1058 0}}]]
+} -result {}
+
+test row-with-dummies "a row with a dummy at each end passes" -body {
+    findings [row_layout row $row_gates]
+} -result {}
+
+test row-no-left-dummy "a row missing its left dummy fails" -body {
+    findings [row_layout row_left [lrange $row_gates 1 end]]
+} -match glob -result "*row at (2.000, 1.000) um has no dummy finger at its left end"
+
+test row-no-right-dummy "a row missing its right dummy fails" -body {
+    findings [row_layout row_right [lrange $row_gates 0 end-1]]
+} -match glob -result "*row at (2.000, 1.000) um has no dummy finger at its right end"
+
+test row-far-finger "a finger far beyond the row end is no dummy" -body {
+    findings [row_layout row_far [list {*}[lrange $row_gates 0 end-1] {900 200 930 400}]]
+} -match glob -result "*no dummy finger at its right end"
+
+test row-dummy-at-reach "a dummy 1 um beyond the last active finger counts" -body {
+    findings [row_layout row_reach [list {*}[lrange $row_gates 0 end-1] {800 200 830 400}]]
+} -result {}
+
+test row-dummy-past-reach "a dummy one grid unit past 1 um does not count" -body {
+    findings [row_layout row_past [list {*}[lrange $row_gates 0 end-1] {801 200 831 400}]]
+} -match glob -result "*no dummy finger at its right end"
+
+test row-without-ring "a row outside any ring fails" -body {
+    set path [write_mag [file join $scratch bare_row.mag] [dict create nmoslvt $row_gates] {{comment 400 200 600 400 nakprim_row}}]
+    findings $path
+} -match glob -result "*is in no guard ring*"
+
+test no-marker "a layout with no marker fails" -body {
+    findings [write_mag [file join $scratch bare.mag] [dict create metal1 {{0 0 10 10}}] {}]
+} -match glob -result "*no nakprim marker*"
+
+test missing-layout "a missing layout fails" -body {
+    findings [file join $scratch nothing.mag]
+} -returnCodes error -match glob -result "*no such layout*"
+
+test garbled-line "a .mag with an unparsed line fails" -body {
+    set path [ring_layout garbled [ring_sides]]
+    set text [string map {"<< labels >>" "rect 1 2 three 4\n<< labels >>"} [read_file $path]]
+    findings [write_file $path $text]
+} -returnCodes error -match glob -result "*unparsed line 'rect 1 2 three 4'*"
+
+test cut-short "a .mag cut short fails" -body {
+    set path [ring_layout short [ring_sides]]
+    set text [string map {"<< end >>\n" ""} [read_file $path]]
+    findings [write_file $path $text]
+} -returnCodes error -match glob -result "*cut short*"
+
+test not-magic "a file that is not a Magic layout fails" -body {
+    findings [write_file [file join $scratch text.mag] "hello\n"]
+} -returnCodes error -match glob -result "*not a Magic layout*"
+
+test size-limit "a built file of 50 KB passes" -body {
+    nakprim::check_size [write_file [file join $scratch fifty.gds] [string repeat x 51200]]
+} -result {}
+
+test size-over "a built file one byte over 50 KB fails" -body {
+    nakprim::check_size [write_file [file join $scratch over.gds] [string repeat x 51201]]
+} -match glob -result "*51201 bytes, over the 50 KB limit*"
+
+test size-missing "a missing built file fails" -body {
+    nakprim::check_size [file join $scratch none.gds]
+} -match glob -result "*no such file*"
+
+# Command line, as make check runs it
+test script-fails "the check script exits non-zero on an open ring" -body {
+    set build [file join $scratch build_open]
+    file mkdir [file join $build mag]
+    ring_layout open_left [dict remove [ring_sides] left]
+    file rename [file join $scratch open_left.mag] [file join $build mag open_left.mag]
+    list [catch {exec [info nameofexecutable] [file join $root scripts check.tcl] $build} output] \
+        [string match "*is open near*" $output]
+} -result {1 1}
+
+test script-empty "the check script fails on a build with no layout" -body {
+    set build [file join $scratch build_empty]
+    file mkdir [file join $build mag]
+    catch {exec [info nameofexecutable] [file join $root scripts check.tcl] $build}
+} -result 1
+
+file delete -force $scratch
+cleanupTests

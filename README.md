@@ -1,0 +1,62 @@
+# nakprim
+
+nakprim is a Tcl library that draws matched analog structures in Magic for SKY130. It is meant for mixed-signal groups who build nanowatt neuromorphic and sensor chips and want matched, DRC-clean structures that they can script. Its proof block is a two-stage composite-cascode op-amp with indirect compensation, at 0.9 V and 100 nA bias, after *Gain and Bandwidth Enhancement in CMOS Low-Voltage Low-Power Operational Amplifiers*.
+
+Every primitive instance is a Tcl dict in a file of its own under `cells/`. The package `nakprim` checks the dict, paints the geometry with Magic's own commands from the rule values in `nakprim/kit/sky130.tcl`, and writes the cell's SPICE netlist, which LVS compares against and which users get as its symbol netlist.
+
+## Primitives
+
+| primitive | contents | sample cells |
+|---|---|---|
+| `guard_ring` | a closed tap ring of given inner size, ptap tied to VSS or ntap in an n-well tied to VDD | `ring_ptap`, `ring_ntap` |
+| `composite_pair` | the lower and upper device of a composite cascode, gates joined, the internal node X on metal1, rows with dummies inside a guard ring | `composite_nfet`, `composite_pfet` |
+
+A composite pair has the ports `D G X S` and the ring's net (`VSS` or `VDD`), in that order. The current mirror, the common-centroid pair and the MiM array are not built yet.
+
+### Cell dicts
+
+| key | values |
+|---|---|
+| `primitive` | `guard_ring` or `composite_pair` |
+| `kit` | `sky130` |
+| `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` |
+| `pattern` | `interdigitated` (a composite pair has one device a row) |
+| `dummies` | dummy fingers at each row end, at least 1 |
+| `ring` | `ptap` around NMOS, `ntap` around PMOS |
+| `lower`, `upper` | a dict of `w`, `l` (finger width and length in um), `fingers`, `m` and `nets` (`d`, `g`, `s`) |
+| `width`, `height` | the inner size of a bare ring in um |
+
+A dict with a missing or unknown key, an unknown device or kit, a W or L under the device's minimum, a length off the 5 nm grid, an odd number of fingers in a row, a pattern the device count can't make, or a matched group without dummies or ring is refused. The error names the key, and nothing is drawn.
+
+### Drawing
+
+A device row is one diffusion strip crossed by poly fingers at a pitch of L + 0.28 um. Each row end has dummy fingers whose gates are tied through poly contacts and local interconnect to the source, which is the row's outer diffusion, so that LVS drops them as shorted devices. Sources strap on metal1 above a row, drains below it, and the gate bus runs in poly and local interconnect below the row to a metal1 pin at its left end. GDS is written with Magic's default contact output, cut by cut. Diffusion and tap contacts are therefore spread at most 1 um apart, which keeps every built file under 50 KB. At nanoampere currents their resistance does not matter.
+
+## Set-up and use
+
+The project needs Magic, netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib and tcltest, GNU make, the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Two commands do all the work.
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist into `build/`, runs the ring and dummy check, and runs `signoff run signoff/primitives.toml` |
+| `make test` | runs the unit tests under `tests/`, ending in a line `N passed, N failed` |
+
+The last line of `signoff run` gives the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `.ci/run` prints.
+
+Other targets are `make layout`, `make netlists`, `make check` (the ring and dummy check and the 50 KB limit on every built file) and `make pictures` (a PNG of each cell in `build/pictures`).
+
+## Sign-off
+
+`signoff/primitives.toml` lists the sample cells and includes the locked specification `signoff/primitives.limits.toml`. The rows `composite_n_gain` and `composite_p_gain` are measured on the extracted composite samples by `benches/composite.sp`. The files under `signoff/` that end in `.limits.toml` are copies of the locked specification and are never edited here.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `nakprim/` | the Tcl package: kit file, cell dicts, geometry, painting, netlists, the ring and dummy check |
+| `cells/` | one dict file per primitive instance |
+| `scripts/` | the drivers that make runs in Magic, tclsh and KLayout |
+| `benches/` | ngspice decks |
+| `signoff/` | configurations, locked specification copies, open items |
+| `tests/` | unit tests, their cases and the planted faults |
+| `doc/` | the design review table and studies |
