@@ -14,12 +14,7 @@ proc ::nakprim::refuse {where key message} {
 
 # Dict file
 proc ::nakprim::read_cell {path} {
-    if {![file exists $path]} {
-        error "nakprim: $path: no such cell file"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "cell file"]
 
     # Comment lines are dropped so that a dict file may begin with a label.
     set body {}

@@ -7,12 +7,7 @@ namespace eval ::nakprim {
 
 # Magic layout reader
 proc ::nakprim::read_mag {path} {
-    if {![file exists $path]} {
-        error "nakprim: $path: no such layout"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path layout]
 
     set scale 1.0
     set layer ""

@@ -34,10 +34,10 @@ proc ::nakprim::bbox {shapes} {
     list $x1 $y1 $x2 $y2
 }
 
-# Offsets of squares of a given size spread evenly over a length, at most
+# Offsets of squares of a given size spread evenly over a length, at least
 # one pitch apart, the first at 0 and the last at the far end
 proc ::nakprim::spread {length size pitch} {
-    set count [expr {max(1, int(ceil(double($length - $size) / $pitch)) + 1)}]
+    set count [expr {max(1, ($length - $size) / $pitch + 1)}]
     if {$count == 1} {
         return [list [expr {(($length - $size) / 10) * 5}]]
     }
@@ -59,7 +59,7 @@ proc ::nakprim::row_reach {info} {
 # at the row ends and between dummies are on the source net, so that every
 # dummy has gate, source and drain on one net. Sources strap above the row
 # and drains below it, with the gate bus and its pin below as well.
-proc ::nakprim::row {x0 y0 w l fingers dummies info nets} {
+proc ::nakprim::row {x0 y0 w l fingers dummies info} {
     set licon [rule licon.1]
     set region [expr {2 * [rule licon.11] + $licon}]
     set pitch [expr {$l + $region}]
@@ -177,8 +177,7 @@ proc ::nakprim::row {x0 y0 w l fingers dummies info nets} {
     # Active fingers marker
     lappend shapes [list label nakprim_row comment $first_gate $y0 $last_gate $top 0]
 
-    dict create shapes $shapes pins $pins bbox [bbox $shapes] \
-        reach_below $reach reach_above $reach
+    dict create shapes $shapes pins $pins reach_below $reach reach_above $reach
 }
 
 # Guard ring
@@ -271,7 +270,7 @@ proc ::nakprim::composite_pair_shapes {cell} {
         set device [dict get $cell $part]
         set w [nm [dict get $device w]]
         set fingers [expr {[dict get $device fingers] * [dict get $device m]}]
-        set row [row 0 $y $w [nm [dict get $device l]] $fingers $dummies $info [dict get $device nets]]
+        set row [row 0 $y $w [nm [dict get $device l]] $fingers $dummies $info]
         dict set rows $part $row
         set y [expr {$y + $w + [dict get $row reach_above] + [rule poly.2] + [dict get $row reach_below]}]
     }

@@ -5,6 +5,16 @@ namespace eval ::nakprim {
     variable kit_name ""
 }
 
+proc ::nakprim::read_text {path what} {
+    if {![file exists $path]} {
+        error "nakprim: $path: no such $what"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Kit loading
 proc ::nakprim::use_kit {name} {
     variable home

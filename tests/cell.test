@@ -31,16 +31,19 @@ test pfet-l-under "pfet_01v8_lvt at L 0.34 um is refused" -body {
     refusal pfet_short $cell
 } -match glob -result "*key 'lower.l'*under the minimum of 0.35*"
 
-test pfet-l-minimum "pfet_01v8_lvt at L 0.35 um is accepted and drawn" -body {
+test pfet-l-minimum "pfet_01v8_lvt at L 0.35 um is accepted and drawn" -constraints magic -body {
     set cell [dict merge [base_composite] {device pfet_01v8_lvt ring ntap}]
     dict set cell lower l 0.35
     dict set cell upper l 0.35
-    set loaded [nakprim::read_cell [cell_file pfet_minimum $cell]]
-    set gates [lmap shape [nakprim::shapes $loaded] {
-        expr {[lindex $shape 1] eq "pfetlvt" ? [expr {[lindex $shape 4] - [lindex $shape 2]}] : [continue]}
+    set build [file join $scratch minimum]
+    file mkdir $build
+    draw $build [cell_file pfet_minimum $cell]
+    set layout [nakprim::read_mag [file join $build mag pfet_minimum.mag]]
+    set lengths [lmap gate [dict get $layout rects pmoslvt] {
+        format %.3f [expr {([lindex $gate 2] - [lindex $gate 0]) * [dict get $layout unit_um]}]
     }]
-    lsort -unique $gates
-} -result 350
+    list [file exists [file join $build gds pfet_minimum.gds]] [lsort -unique -real $lengths]
+} -result {1 0.350}
 
 test nfet-w-under "nfet_01v8_lvt under W 0.42 um is refused" -body {
     set cell [base_composite]

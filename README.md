@@ -30,7 +30,7 @@ A dict with a missing or unknown key, an unknown device or kit, a W or L under t
 
 ### Drawing
 
-A device row is one diffusion strip crossed by poly fingers at a pitch of L + 0.28 um. Each row end has dummy fingers whose gates are tied through poly contacts and local interconnect to the source, which is the row's outer diffusion, so that LVS drops them as shorted devices. Sources strap on metal1 above a row, drains below it, and the gate bus runs in poly and local interconnect below the row to a metal1 pin at its left end. GDS is written with Magic's default contact output, cut by cut. Diffusion and tap contacts are therefore spread at most 1 um apart, which keeps every built file under 50 KB. At nanoampere currents their resistance does not matter.
+A device row is one diffusion strip crossed by poly fingers at a pitch of L + 0.28 um. Each row end has dummy fingers whose gates are tied through poly contacts and local interconnect to the source, which is the row's outer diffusion, so that LVS drops them as shorted devices. Sources strap on metal1 above a row, drains below it, and the gate bus runs in poly and local interconnect below the row to a metal1 pin at its left end. GDS is written with Magic's default contact output, cut by cut. Diffusion and tap contacts are therefore spread 1 to 2 um apart, which keeps every built file under 50 KB. At nanoampere currents their resistance does not matter.
 
 ## Set-up and use
 
@@ -47,7 +47,16 @@ Other targets are `make layout`, `make netlists`, `make check` (the ring and dum
 
 ## Sign-off
 
-`signoff/primitives.toml` lists the sample cells and includes the locked specification `signoff/primitives.limits.toml`. The rows `composite_n_gain` and `composite_p_gain` are measured on the extracted composite samples by `benches/composite.sp`. The files under `signoff/` that end in `.limits.toml` are copies of the locked specification and are never edited here.
+`signoff/primitives.toml` lists the sample cells and includes the locked specification `signoff/primitives.limits.toml`. The rows `composite_n_gain` and `composite_p_gain` are measured on the extracted composite samples by `benches/composite.sp`, which finds the gate voltage for the row's current with 0.3 V across the composite and reads g_m and g_ds from two AC runs at 1 Hz. The files under `signoff/` that end in `.limits.toml` are copies of the locked specification and are never edited here.
+
+The worst values below come from `signoff run signoff/primitives.toml` on the extracted samples at the three primitive corners.
+
+| row | limit | worst value | corner |
+|---|---|---|---|
+| `composite_n_gain` | at least 50 dB | 57.0 dB | ss_cold |
+| `composite_p_gain` | at least 50 dB | 52.4 dB | ff_hot |
+
+The bare ring samples can't pass signoff's LVS, which refuses a cell with no device. That item stays open with a reason that starts with 'tool:', and DRC and `make check` stand in for it.
 
 ## Layout of the repository
 
