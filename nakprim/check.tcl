@@ -190,7 +190,8 @@ proc ::nakprim::inside {inner outer} {
     expr {$a >= $x1 && $b >= $y1 && $c <= $x2 && $d <= $y2}
 }
 
-# Every finding of one layout, as messages naming the place
+# Every finding of one layout, as messages naming the place, with the
+# number of rings and rows checked
 proc ::nakprim::check_layout {path} {
     set layout [read_mag $path]
     set cell [file rootname [file tail $path]]
@@ -240,7 +241,7 @@ proc ::nakprim::check_layout {path} {
             lappend findings "$cell: $where has no dummy finger at its right end"
         }
     }
-    return $findings
+    dict create findings $findings rings [llength $rings] rows [llength $rows]
 }
 
 proc ::nakprim::check_size {path} {

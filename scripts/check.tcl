@@ -13,18 +13,17 @@ if {![llength $layouts]} {
 # Layouts
 foreach path $layouts {
     set name [file rootname [file tail $path]]
-    if {[catch {nakprim::check_layout $path} findings]} {
-        set findings [list $findings]
+    if {[catch {nakprim::check_layout $path} result]} {
+        puts "check: $result"
+        incr failures
+        continue
     }
-    foreach finding $findings {
+    foreach finding [dict get $result findings] {
         puts "check: $finding"
         incr failures
     }
-    if {![llength $findings]} {
-        set layout [nakprim::read_mag $path]
-        set rings [llength [nakprim::markers $layout nakprim_ring]]
-        set rows [llength [nakprim::markers $layout nakprim_row]]
-        puts "check: $name: $rings closed rings, $rows rows with dummies at both ends"
+    if {![llength [dict get $result findings]]} {
+        puts "check: $name: [dict get $result rings] closed rings, [dict get $result rows] rows with dummies at both ends"
     }
 }
 

@@ -22,7 +22,7 @@ proc row_layout {name gates} {
 }
 
 proc findings {path} {
-    join [nakprim::check_layout $path] \n
+    join [dict get [nakprim::check_layout $path] findings] \n
 }
 
 set row_gates {{300 200 330 400} {400 200 430 400} {570 200 600 400} {660 200 690 400}}
