@@ -39,7 +39,7 @@ proc ::nakprim::bbox {shapes} {
 proc ::nakprim::spread {length size pitch} {
     set count [expr {max(1, ($length - $size) / $pitch + 1)}]
     if {$count == 1} {
-        return [list [expr {(($length - $size) / 10) * 5}]]
+        return [list [half [expr {$length - $size}]]]
     }
     set offsets {}
     for {set k 0} {$k < $count} {incr k} {

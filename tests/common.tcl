@@ -17,10 +17,7 @@ proc write_file {path text} {
 }
 
 proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
+    nakprim::read_text $path file
 }
 
 # A cell dict written to a file of its own
