@@ -4,13 +4,14 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH := tclsh
+WORKERS ?= 2
 PYTHON_EXE ?= python3
 
 CELLS := $(sort $(wildcard cells/*.tcl))
 NAMES := $(notdir $(basename $(CELLS)))
 PACKAGE := $(wildcard nakprim/*.tcl nakprim/kit/*.tcl)
 
-.PHONY: all layout netlists check test signoff pictures clean
+.PHONY: all layout netlists check test signoff sizing fixtures pictures clean
 .DELETE_ON_ERROR:
 
 all: layout netlists check signoff
@@ -36,6 +37,16 @@ test: netlists
 
 signoff: layout netlists
 	signoff run signoff/primitives.toml
+	signoff run signoff/opamp.toml
+
+# The sizing report and the studies take a few minutes of ngspice on every core given.
+sizing:
+	$(TCLSH) blocks/opamp/sizing.tcl -workers $(WORKERS)
+	$(TCLSH) doc/studies/fault_variants.tcl
+
+# The paper's comparison table, copied from the shared reference copy
+fixtures:
+	bash tests/fixtures/copy_table.sh
 
 clean:
 	rm -rf build spec

@@ -4,9 +4,9 @@ Design review
 The plan of the op-amp was reviewed once before any design work. The review found ten
 faults, and the plan was changed to answer each of them without easing any requirement.
 This document lists each finding with its severity, the answer in the plan and the test
-or run that will show the answer holds. Most of those runs belong to work not done yet,
-so each is named by its open item in ``signoff/pending``, and the item stays open until
-the run passes. The figures in the first table come from the review's own ngspice runs,
+or run that shows the answer holds. Runs done so far are given with their results. The
+others belong to work not done yet, so each is named by its open item in
+``signoff/pending``, and the item stays open until the run passes. The figures in the first table come from the review's own ngspice runs,
 recorded in *Design review of the op-amp plan*. They were not run again for this table.
 
 Findings
@@ -33,9 +33,11 @@ Findings
        (the plan, section Operating point and headroom). The gain targets are 105 dB
        or more at tt, 27 C, 0.9 V and 85 dB or more where the window run is worst
        (the plan, section Gain, bandwidth and stability).
-     - ``nakprim:sizing:script``, by its V_DS check of every device at both
-       temperature ends and the gain it reports where the window run is worst. Then
-       ``opamp:spec:dc_gain`` on the extracted layout.
+     - The sizing report (*Sizing of nakprim_opamp*, section Headroom). Every device
+       holds at fs, -40 C, 0.81 V, at sf, 85 C, 0.81 V and at sf, -40 C, 0.81 V, the
+       least margin being 2 mV (M6 at fs, -40 C). The schematic's least gain is
+       101.4 dB, at fs, -40 C, 0.81 V. Then ``opamp:spec:dc_gain`` on the extracted
+       layout.
    * - 2
      - With the full composite budget the follower had no common-mode window at
        0.81 V. A composite tail at fs, -40 C needed V_CM of 0.58 V or more, while the
@@ -46,8 +48,8 @@ Findings
        in the pair, the output stage and the loads. This lowers the input floor to
        about 0.51 V. All benches hold the inputs at 0.55 V, and the simulated window
        must contain that level with 25 mV to spare at each end.
-     - ``nakprim:sizing:script``, by the common-mode window run, at 0.81 V, over all
-       corners and both temperature ends.
+     - The sizing report, section Common-mode window. At 0.81 V, 0.55 V sits at
+       least 150 mV inside the window at every corner and at -40, 27 and 85 C.
    * - 3
      - The planted fault input_upper_as_lower costs the folded stage only 0.7 to
        1.6 dB, from 111.0 dB down to 109.4 dB at tt and from 90.1 dB down to
@@ -60,8 +62,11 @@ Findings
        design with a cascoded pull-down at N1 and with quieter fold sources, and keeps
        the stronger one. If the fault still passes, it is kept on the pending list
        as a known miss, with the gain figures that explain it.
-     - ``nakprim:sizing:script``, by the input_upper_as_lower study on the schematic
-       at every corner. Then ``opamp:faults:input_upper_as_lower`` on the layout.
+     - The sizing report, section Planted fault input_upper_as_lower, and *Planted
+       fault input_upper_as_lower on the schematic*. The fault costs 0.3 to 0.9 dB
+       and leaves 101.1 dB, and neither variant catches it, so the design is kept
+       and ``nakprim:fault:input_upper_as_lower`` stays open with the figures. Then
+       ``opamp:faults:input_upper_as_lower`` on the layout.
    * - 4
      - The 20 um2 area rule, applied to a whole composite, left about 8 um2 in the
        lower device that sets the current. A 40-sample tt_mm run gave a sigma of
@@ -73,7 +78,8 @@ Findings
        fold sources, 90 um2 in the mirror and 40 um2 in the input pair, for about
        1.5 mV in all, within the area row. The second review changes how the fold
        sources reach their share (see below).
-     - ``nakprim:sizing:script``, by the 40-sample Monte Carlo on the schematic. Then
+     - The sizing report, section Offset budget, and signoff's 40-sample run on the
+       schematic, 1.29 mV by the budget and 1.43 mV sigma simulated. Then
        ``opamp:spec:offset_sigma`` on the layout.
    * - 5
      - With the mirror_short_gain fault OUT sits at a rail and the loop gain never
@@ -130,8 +136,10 @@ Findings
        (*Gain and Bandwidth Enhancement in CMOS Low-Voltage Low-Power Operational
        Amplifiers*, section 4), and the sizing script bounds the gate area of M9
        against C_C.
-     - ``nakprim:sizing:script``, which sets the poles and the zero beside the
-       simulated phase margin. Then ``opamp:spec:phase_margin``.
+     - The sizing report, section Op-amp at tt, 27 C, 0.9 V, with the poles and zeros
+       beside the simulated phase margin of 80.4 degrees. M9 has 20 um2 of gate
+       against a bound of 117 um2. The schematic's least margin is 67.2 degrees.
+       Then ``opamp:spec:phase_margin``.
    * - 10
      - With 20 um2 devices, the input noise at 1 kHz, white and flicker together, was
        about 270 nV/rtHz at 27 C and 320 nV/rtHz at 85 C. The stretch row allows
@@ -167,9 +175,9 @@ that has been studied, with its outcome.
        at sf, -40 C*). In that study's run the planned diode needs 0.834 V at
        100 nA and the branch carries 51.9 nA. A lower device of W/L 8 per 100 nA
        carries 99.4 nA and leaves MB1 0.159 V. The VBPC
-       part was not simulated. The plan is not changed yet. The rule from the study
-       goes to the sizing work, which also regains the fold sources' offset through
-       area and checks noise again.
-     - ``nakprim:sizing:script``, by the bias and cascode bias branches at sf, -40 C,
-       0.81 V and the schematic Monte Carlo. Then ``opamp:spec:offset_sigma`` and
+       part was not simulated in that study. The rule went to the sizing work, and
+       the op-amp's schematic now holds both bias nodes at that point.
+     - The sizing report, section Headroom. At sf, -40 C, 0.81 V, VBP sits at
+       0.158 V and VBPC at 0.091 V, and MB1 and MB3 hold. The bias diode and the
+       fold sources run at W/L 8 per 100 nA. Then ``opamp:spec:offset_sigma`` and
        ``opamp:spec:noise_1k``.

@@ -1,0 +1,102 @@
+Op-amp loop gain, CMRR, PSRR, noise and supply current in a follower
+
+vsupply vdd 0 dc {vdd} ac 0
+ibias vdd ibias dc 100n
+vinp inp 0 dc {0.55 + 0} ac 0
+vprobe inn out dc 0 ac 0
+iprobe 0 inn dc 0 ac 0
+cload out 0 10p
+xdut vdd 0 inp inn out ibias nakprim_opamp
+
+.control
+set num_threads=1
+
+* supply current, the 100 nA bias included
+op
+let supply_current_ua = -i(vsupply)*1e6
+print supply_current_ua
+
+* loop gain, voltage and current injection at the probe
+* Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2) is used with Ti = a/(1 - a), where a is the
+* share of the injected current that flows through the probe. Multiplied out, it never
+* divides by 1 - a, which is zero at low frequency because INN draws no current.
+alter vprobe acmag = 1
+ac dec 10 1 100meg
+let tv = -v(out)/v(inn)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 10 1 100meg
+let share = i(vprobe)
+let t = (ac1.tv*share + share - 1)/(ac1.tv*(1 - share) + 2 - share)
+let t_db = db(t)
+let t_phase = 180/pi*cph(t)
+meas ac dc_gain_db find t_db at=1
+
+* The crossing is found again on a fine linear sweep around the coarse one. The fine
+* sweep runs outside the if blocks and takes its limits from variables, because $& reads
+* only the current plot.
+* A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees.
+let crossings = 0
+if t_db[0] > 0
+  if vecmin(t_db) < 0
+    let crossings = 1
+  end
+end
+let low_hz = 1
+let high_hz = 2
+let coarse_phase = 0
+if crossings > 0
+  meas ac coarse_hz when t_db=0 fall=1
+  meas ac coarse_phase find t_phase when t_db=0 fall=1
+  let low_hz = coarse_hz/1.3
+  let high_hz = coarse_hz*1.3
+end
+set low = "$&low_hz"
+set high = "$&high_hz"
+alter iprobe acmag = 0
+alter vprobe acmag = 1
+ac lin 53 $low $high
+let fine_tv = -v(out)/v(inn)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac lin 53 $low $high
+let fine_share = i(vprobe)
+let fine_t = (ac3.fine_tv*fine_share + fine_share - 1)/(ac3.fine_tv*(1 - fine_share) + 2 - fine_share)
+let fine_db = db(fine_t)
+let fine_phase = 180/pi*ph(fine_t)
+let ugbw_khz = 0
+let phase_margin_deg = -180
+if ac2.crossings > 0
+  meas ac ugbw_hz when fine_db=0 fall=1
+  meas ac wrapped_phase find fine_phase when fine_db=0 fall=1
+
+  * back onto the unwrapped branch of the coarse sweep
+  let crossing_phase = wrapped_phase + 360*floor((ac2.coarse_phase - wrapped_phase)/360 + 0.5)
+  let ugbw_khz = ugbw_hz/1000
+  let phase_margin_deg = 180 + crossing_phase
+end
+print ugbw_khz phase_margin_deg
+
+* CMRR, the same ac source at INP and in series with INN
+alter iprobe acmag = 0
+alter vprobe acmag = 1
+alter vinp acmag = 1
+ac lin 1 10 10
+let cmrr_db = -db(v(out))
+print cmrr_db
+
+* PSRR, the supply alone
+alter vprobe acmag = 0
+alter vinp acmag = 0
+alter vsupply acmag = 1
+ac lin 1 10 10
+let psrr_db = -db(v(out))
+print psrr_db
+
+* input-referred noise at 1 kHz
+alter vsupply acmag = 0
+noise v(out) vinp lin 1 1k 1k
+let noise_1k_nv = inoise_spectrum*1e9
+print noise_1k_nv
+.endc
+.end
