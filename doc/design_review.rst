@@ -36,7 +36,7 @@ Findings
      - The sizing report (*Sizing of nakprim_opamp*, section Headroom). Every device
        holds at fs, -40 C, 0.81 V, at sf, 85 C, 0.81 V and at sf, -40 C, 0.81 V, the
        least margin being 2 mV (M6 at fs, -40 C). The schematic's least gain is
-       101.4 dB, at fs, -40 C, 0.81 V. Then ``opamp:spec:dc_gain`` on the extracted
+       101.4 dB, at fs, 85 C, 0.81 V. Then ``opamp:spec:dc_gain`` on the extracted
        layout.
    * - 2
      - With the full composite budget the follower had no common-mode window at
@@ -49,7 +49,8 @@ Findings
        about 0.51 V. All benches hold the inputs at 0.55 V, and the simulated window
        must contain that level with 25 mV to spare at each end.
      - The sizing report, section Common-mode window. At 0.81 V, 0.55 V sits at
-       least 150 mV inside the window at every corner and at -40, 27 and 85 C.
+       least 30 mV inside the window (fs, -40 C, where the tail sets the low
+       edge) at every corner and at -40, 27 and 85 C.
    * - 3
      - The planted fault input_upper_as_lower costs the folded stage only 0.7 to
        1.6 dB, from 111.0 dB down to 109.4 dB at tt and from 90.1 dB down to
@@ -63,8 +64,8 @@ Findings
        the stronger one. If the fault still passes, it is kept on the pending list
        as a known miss, with the gain figures that explain it.
      - The sizing report, section Planted fault input_upper_as_lower, and *Planted
-       fault input_upper_as_lower on the schematic*. The fault costs 0.3 to 0.9 dB
-       and leaves 101.1 dB, and neither variant catches it, so the design is kept
+       fault input_upper_as_lower on the schematic*. The fault costs 1 dB at most
+       and leaves 100.8 dB, and neither variant catches it, so the design is kept
        and ``nakprim:fault:input_upper_as_lower`` stays open with the figures. Then
        ``opamp:faults:input_upper_as_lower`` on the layout.
    * - 4
@@ -79,7 +80,7 @@ Findings
        1.5 mV in all, within the area row. The second review changes how the fold
        sources reach their share (see below).
      - The sizing report, section Offset budget, and signoff's 40-sample run on the
-       schematic, 1.29 mV by the budget and 1.43 mV sigma simulated. Then
+       schematic, 1.39 mV by the budget and 1.31 mV sigma simulated. Then
        ``opamp:spec:offset_sigma`` on the layout.
    * - 5
      - With the mirror_short_gain fault OUT sits at a rail and the loop gain never
@@ -137,8 +138,8 @@ Findings
        Amplifiers*, section 4), and the sizing script bounds the gate area of M9
        against C_C.
      - The sizing report, section Op-amp at tt, 27 C, 0.9 V, with the poles and zeros
-       beside the simulated phase margin of 80.4 degrees. M9 has 20 um2 of gate
-       against a bound of 117 um2. The schematic's least margin is 67.2 degrees.
+       beside the simulated phase margin of 87.5 degrees. M9 has 20 um2 of gate
+       against a bound of 117 um2. The schematic's least margin is 69.9 degrees.
        Then ``opamp:spec:phase_margin``.
    * - 10
      - With 20 um2 devices, the input noise at 1 kHz, white and flicker together, was

@@ -94,10 +94,30 @@ test sizing-pole-hand "a pole of 10 MOhm and 1 pF is at 15.92 kHz" -body {
     close_to [nakprim::sizing::pole_frequency 10e6 1e-12] 15.92e3 0.001
 } -result 1
 
-test sizing-units-hand "2.906 uS at 250 kHz needs 1.850 pF, 9.78 units of 0.2 pF at a CC2 share of 0.93" -body {
-    set units [nakprim::sizing::capacitor_units 2.906e-6 0.2e-12 0.93]
-    list [dict get $units CC1] [dict get $units CC2] [close_to [dict get $units effective] 1.850e-12 0.001]
-} -result {2 8 1}
+# 2.906 uS over 2 pi 2.46 pF is 188.0 kHz, and the zero of 3.866 uS over 2 pi 2.0 pF is at
+# 307.6 kHz, which lifts the crossing to 188.0 / sqrt(1 - (188.0/307.6)^2) = 237.5 kHz.
+test sizing-crossing-hand "a 188.0 kHz product with a zero at 307.6 kHz crosses at 237.5 kHz" -body {
+    close_to [nakprim::sizing::crossing 2.906e-6 2.46e-12 307.6e3] 237.5e3 0.002
+} -result 1
+
+test sizing-crossing-none "a zero under the gain-bandwidth product leaves no crossing" -body {
+    nakprim::sizing::crossing 2.906e-6 1e-12 300e3
+} -result Inf
+
+# With 0.2 pF units, 12 units (3 and 9) cross at 253.1 kHz, over the 250 kHz target, and
+# 13 units (3 and 10) at 237.5 kHz, under it.
+test sizing-units-hand "the most units that still cross over 250 kHz are 3 for CC1 and 9 for CC2" -body {
+    set units [nakprim::sizing::capacitor_units 2.906e-6 0.2e-12 0.93 3.866e-6]
+    list [dict get $units CC1] [dict get $units CC2] [close_to [dict get $units crossing] 253.1e3 0.002]
+} -result {3 9 1}
+
+test sizing-units-none "a target that no unit count meets is refused" -body {
+    set saved $nakprim::sizing::ugbw_target
+    set nakprim::sizing::ugbw_target 10e6
+    set status [catch {nakprim::sizing::capacitor_units 2.906e-6 0.2e-12 0.93 3.866e-6} message]
+    set nakprim::sizing::ugbw_target $saved
+    list $status $message
+} -result {1 {sizing: no number of MiM units meets the unity-gain target of 10e6 Hz}}
 
 # Worst picks, in both orders
 test sizing-worst-least "the least of two values is picked in either order" -body {
@@ -120,6 +140,14 @@ test sizing-window-edges "the window stops at the first point under the bound on
     nakprim::sizing::window {{0.50 90} {0.40 70} {0.45 85} {0.55 95} {0.60 81} {0.65 79} {0.70 90}} 80 0.55
 } -result {0.45 0.60}
 
+test sizing-window-reasons "a tail under 4 kT/q and a gain under 80 dB are both named" -body {
+    nakprim::sizing::window_reasons 79.5 {MT 0.070 M10U 0.300} -40
+} -result {{gain 79.5 dB} {MT V_DS 0.070 V}}
+
+test sizing-window-inside "a point with every device above 4 kT/q and 80 dB is inside" -body {
+    nakprim::sizing::window_reasons 80.0 {MT 0.081 M10U 0.300} -40
+} -result {}
+
 test sizing-window-centre "a common mode under the bound has no window" -body {
     nakprim::sizing::window {{0.50 90} {0.55 70} {0.60 90}} 80 0.55
 } -returnCodes error -result {sizing: the gain at the common mode is under 80 dB}
@@ -138,7 +166,7 @@ test sizing-fault-netlist "input_upper_as_lower gives M1U and M2U the fingers of
     set copy [nakprim::sizing::faulted_netlist $netlist [file join $scratch faulted.spice]]
     set faulted [nakprim::sizing::read_netlist $copy]
     list [dict get $faulted M1U] [dict get $faulted M2U] [dict get $faulted M1L]
-} -result {{type n w 5 l 2 fingers 4} {type n w 5 l 2 fingers 4} {type n w 5 l 2 fingers 4}}
+} -result {{type n w 5 l 1 fingers 8} {type n w 5 l 1 fingers 8} {type n w 5 l 1 fingers 8}}
 
 test sizing-fault-connection "the faulted upper fingers keep the fold nodes as drains" -body {
     set text [read_file [file join $scratch faulted.spice]]

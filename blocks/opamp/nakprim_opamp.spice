@@ -40,10 +40,14 @@ XMT_3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
 XMT_4 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
 
 * Input pair, INN on the XA side and INP on the XB side
-XM1L_1 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM1L_2 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM1L_3 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM1L_4 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
+XM1L_1 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1L_2 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1L_3 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1L_4 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1L_5 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1L_6 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1L_7 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1L_8 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
 XM1U_1 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_2 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_3 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
@@ -54,10 +58,24 @@ XM1U_7 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_8 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_9 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_10 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
-XM2L_1 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM2L_2 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM2L_3 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM2L_4 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
+XM1U_11 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM1U_12 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM1U_13 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM1U_14 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM1U_15 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM1U_16 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM1U_17 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM1U_18 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM1U_19 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM1U_20 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2L_1 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2L_2 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2L_3 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2L_4 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2L_5 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2L_6 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2L_7 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2L_8 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
 XM2U_1 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM2U_2 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM2U_3 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
@@ -68,6 +86,16 @@ XM2U_7 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM2U_8 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM2U_9 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM2U_10 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_11 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_12 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_13 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_14 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_15 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_16 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_17 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_18 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_19 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XM2U_20 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 
 * Fold sources
 XM3L_1 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
@@ -252,5 +280,7 @@ XCC2_4 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2_5 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2_6 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2_7 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCC2_8 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCC2_9 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends nakprim_opamp

@@ -33,7 +33,7 @@ namespace eval ::nakprim::sizing {
         tail         {type n current 200e-9 devices {MT}
                       single {density 1.75 l 4 w 3.5}}
         input_pair   {type n current 100e-9 devices {M1 M2} area 40
-                      lower {density 10 l 2 w 5} upper {ratio 10 l 0.5 w 5}}
+                      lower {density 40 l 1 w 5} upper {ratio 5 l 0.5 w 5}}
         fold_sources {type p current 200e-9 devices {M3 M4} area 576
                       lower {density 8 l 6 w 12} upper {ratio 5 l 1.2 w 12}}
         cascodes     {type p current 100e-9 devices {M5 M6}
@@ -177,17 +177,42 @@ proc ::nakprim::sizing::parallel {args} {
     expr {1.0/$sum}
 }
 
-# MiM units for a unity-gain frequency
+# Unity-gain frequency of a one-pole loop lifted by a left-half-plane zero
+# With |T| = (f_gbw / f) sqrt(1 + (f / f_z)^2), the crossing is at
+# f_gbw / sqrt(1 - (f_gbw / f_z)^2). A zero at or below f_gbw gives no crossing here.
+proc ::nakprim::sizing::crossing {gm1 effective zero} {
+    set product [expr {$gm1/(2*acos(-1)*$effective)}]
+    if {$product >= $zero} {
+        return Inf
+    }
+    expr {$product/sqrt(1 - ($product/$zero)**2)}
+}
+
+# MiM units for the unity-gain target
 # The current through CC2 enters XM, where it divides between the source of M8U and the
-# drain of M8L, which is in triode. Only the share that reaches N1 compensates.
-proc ::nakprim::sizing::capacitor_units {gm1 unit_capacitance xm_share} {
+# drain of M8L, which is in triode. Only the share that reaches N1 compensates. CC2 also
+# makes the zero of eq. 9 with the source transconductance of M8U, which lifts the loop
+# gain at the crossing. The target is a least unity-gain frequency, so the most units
+# whose crossing still meets it are taken.
+proc ::nakprim::sizing::capacitor_units {gm1 unit_capacitance xm_share source_gm} {
     variable ugbw_target
     variable cc1_share
-    set effective [expr {$gm1/(2*acos(-1)*$ugbw_target)}]
-    set per_unit [expr {$unit_capacitance*($cc1_share + (1 - $cc1_share)*$xm_share)}]
-    set total [expr {round($effective/$per_unit)}]
-    set cc1 [expr {max(1, round($cc1_share*$total))}]
-    list CC1 $cc1 CC2 [expr {$total - $cc1}] effective $effective
+    set chosen ""
+    for {set total 2} {$total <= 200} {incr total} {
+        set cc1 [expr {max(1, round($cc1_share*$total))}]
+        set cc2 [expr {$total - $cc1}]
+        set effective [expr {$unit_capacitance*($cc1 + $xm_share*$cc2)}]
+        set zero [expr {$source_gm/(2*acos(-1)*$cc2*$unit_capacitance)}]
+        set frequency [crossing $gm1 $effective $zero]
+        if {$frequency < $ugbw_target} {
+            break
+        }
+        set chosen [list CC1 $cc1 CC2 $cc2 effective $effective zero $zero crossing $frequency]
+    }
+    if {$chosen eq ""} {
+        error "sizing: no number of MiM units meets the unity-gain target of $ugbw_target Hz"
+    }
+    return $chosen
 }
 
 # Worst of a list of {value where} pairs

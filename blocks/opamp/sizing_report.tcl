@@ -114,6 +114,7 @@ proc ::nakprim::sizing::main {args} {
     variable pole_ratio
     variable common_mode
     variable ugbw_target
+    variable window_devices
 
     set options [dict create -workers 2 -report [file join $root blocks opamp sizing.md] -build [file join $root build sizing]]
     if {[llength $args] % 2} {
@@ -178,7 +179,7 @@ proc ::nakprim::sizing::main {args} {
         dict set resistance $group $hand_r
         lappend composite_rows [list $group [format_value $ratio] [format_value $vx_hand] [format_value [dict get $figures vx_v]] \
             [format_value [expr {$hand_r/1e6}]] [format_value [expr {$sim_r/1e6}]] \
-            [format_value [expr {20*log10($hand_gain)}]] [format_value [expr {20*log10($sim_gain)}]]]
+            [format %.1f [expr {20*log10($hand_gain)}]] [format %.1f [expr {20*log10($sim_gain)}]]]
         foreach kind {lower upper} {
             set alone [dict get $results part_${group}_$kind]
             need $alone $group {single_gds}
@@ -209,7 +210,7 @@ proc ::nakprim::sizing::main {args} {
     set mirror [dict get $part mirror composite]
     set source_conductance [expr {[dict get $mirror upper_gm] + [dict get $mirror upper_gmbs] + [dict get $mirror upper_gds]}]
     set xm_share [expr {$source_conductance/($source_conductance + [dict get $mirror lower_gds])}]
-    set units [capacitor_units $gm1 $unit_capacitance $xm_share]
+    set units [capacitor_units $gm1 $unit_capacitance $xm_share [expr {100e-9/$thermal}]]
     set found [read_netlist $netlist]
     set chosen $sizes
     foreach capacitor {CC1 CC2} {
@@ -221,7 +222,7 @@ proc ::nakprim::sizing::main {args} {
     }
     set cc1 [expr {[dict get $units CC1]*$unit_capacitance}]
     set cc2 [expr {[dict get $units CC2]*$unit_capacitance}]
-    set effective [expr {$cc1 + $xm_share*$cc2}]
+    set effective [dict get $units effective]
 
     # Gain, eqs. 10 to 15 in the folded form
     set cascode [dict get $part cascodes single]
@@ -235,7 +236,7 @@ proc ::nakprim::sizing::main {args} {
     set hand_gain_db [expr {20*log10($first_stage*$second_stage)}]
 
     # Bandwidth, zeros and poles
-    set ugbw_hand [expr {$gm1/(2*acos(-1)*$effective)}]
+    set ugbw_hand [dict get $units crossing]
     set zero_cc1 [zero_frequency 100e-9 $temperature $cc1 0]
     set zero_cc2 [zero_frequency 100e-9 $temperature $cc2 0]
     set mirror_c [expr {([dict get $operating m7l_cgg] + [dict get $operating m7u_cgg] + [dict get $operating m8l_cgg] + [dict get $operating m8u_cgg])}]
@@ -283,17 +284,32 @@ proc ::nakprim::sizing::main {args} {
     set window_pairs {}
     dict for {corner section} $corners {
         foreach celsius {-40 27 85} {
-            set figures [dict get $results window_${corner}_$celsius]
+            set name window_${corner}_$celsius
+            set figures [dict get $results $name]
             set sweep {}
-            for {set millivolts 350} {$millivolts <= 750} {incr millivolts 10} {
-                need $figures window_${corner}_$celsius [list gain_$millivolts]
-                lappend sweep [list [expr {$millivolts/1000.0}] [dict get $figures gain_$millivolts]]
+            set reasons [dict create]
+            for {set millivolts 300} {$millivolts <= 800} {incr millivolts 10} {
+                set drains [dict create]
+                foreach device [dict keys $window_devices] {
+                    set key [string tolower $device]_$millivolts
+                    need $figures $name [list $key]
+                    dict set drains $device [dict get $figures $key]
+                }
+                need $figures $name [list gain_$millivolts]
+                set why [window_reasons [dict get $figures gain_$millivolts] $drains $celsius]
+                set volts [expr {$millivolts/1000.0}]
+                dict set reasons [format %.2f $volts] [join $why ", "]
+                lappend sweep [list $volts [expr {[llength $why] == 0}]]
             }
-            lassign [window $sweep 80 $common_mode] low high
-            set inside [expr {min($common_mode - $low, $high - $common_mode)*1000}]
+            lassign [window $sweep 1 $common_mode] low high
+            set below [format %.2f [expr {$low - 0.01}]]
+            set above [format %.2f [expr {$high + 0.01}]]
+            set low_reason [expr {[dict exists $reasons $below] ? "[dict get $reasons $below] at $below V" : "end of the sweep"}]
+            set high_reason [expr {[dict exists $reasons $above] ? "[dict get $reasons $above] at $above V" : "end of the sweep"}]
+            set inside [expr {round(min($common_mode - $low, $high - $common_mode)*1000)}]
             lappend window_pairs [list $inside "$corner, $celsius C"]
-            lappend window_rows [list $corner $celsius [format %.2f $low] [format %.2f $high] [format %.0f $inside] \
-                [expr {$inside >= 25 ? "yes" : "no"}]]
+            lappend window_rows [list $corner $celsius [format %.2f $low] [format %.2f $high] $inside \
+                [expr {$inside >= 25 ? "yes" : "no"}] $low_reason $high_reason]
         }
     }
     set narrowest [worst $window_pairs min]
@@ -405,8 +421,8 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
     append text [table {device type "w (um)" "l (um)" fingers IC "g_m hand (uS)" "g_m sim (uS)" "I design (nA)" "I sim (nA)"} $part_rows]
     append text "\nThe compensation takes [dict get $units CC1] units for CC1 and [dict get $units CC2] for CC2. "
     append text "Of the current through CC2, a share of [format %.2f $xm_share] reaches N1, the rest flowing into the drain of M8L, "
-    append text "so the effective capacitance is [format_value [expr {$effective*1e12}]] pF for a hand g_m1 of [format_value [expr {[dict get $hand gm1]*1e6}]] uS "
-    append text "and a unity-gain target of [format_value [expr {$ugbw_target/1e3}]] kHz.\n\n"
+    append text "so the effective capacitance is [format_value [expr {$effective*1e12}]] pF for a hand g_m1 of [format_value [expr {[dict get $hand gm1]*1e6}]] uS. "
+    append text "The zero of CC2 lifts the loop gain near the crossing, and the units are the most whose crossing, by the hand form, still meets the least target of [format_value [expr {$ugbw_target/1e3}]] kHz.\n\n"
 
     append text "## Composites alone\n\n"
     append text "Each composite runs alone at its design current with [format_value 0.3] V across it. The hand V_X is n kT/q ln(1 + m). "
@@ -421,12 +437,12 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
     append text "(`signoff sim signoff/opamp.toml ac --schematic`), the stage gains are read at 10 mHz, below the dominant pole, and the dominant pole from the loop gain of the sizing's own follower deck, "
     append text "and the offset sigma is signoff's 40-sample run of the offset bench.\n\n"
     set rows {}
-    lappend rows [list "first-stage gain (dB)" "g_m1 (R_up \\|\\| R_mirror), eqs. 10 to 12" [format_value [expr {20*log10([dict get $hand first_stage])}]] [format_value [dict get $operating first_stage_db]]]
-    lappend rows [list "second-stage gain (dB)" "g_m9 (R_9 \\|\\| R_10), eqs. 13 and 14" [format_value [expr {20*log10([dict get $hand second_stage])}]] [format_value [dict get $operating second_stage_db]]]
-    lappend rows [list "DC gain at 10 mHz (dB)" "eq. 15" [format_value [dict get $hand hand_gain_db]] [format_value [dict get $operating dc_db]]]
+    lappend rows [list "first-stage gain (dB)" "g_m1 (R_up \\|\\| R_mirror), eqs. 10 to 12" [format %.1f [expr {20*log10([dict get $hand first_stage])}]] [format %.1f [dict get $operating first_stage_db]]]
+    lappend rows [list "second-stage gain (dB)" "g_m9 (R_9 \\|\\| R_10), eqs. 13 and 14" [format %.1f [expr {20*log10([dict get $hand second_stage])}]] [format %.1f [dict get $operating second_stage_db]]]
+    lappend rows [list "DC gain at 10 mHz (dB)" "eq. 15" [format %.1f [dict get $hand hand_gain_db]] [format %.1f [dict get $operating dc_db]]]
     lappend rows [list "DC gain as the bench reads it, at 1 Hz (dB)" "eq. 15 and the dominant pole" \
-        [format_value [expr {[dict get $hand hand_gain_db] - 10*log10(1 + (1.0/[dict get $hand dominant])**2)}]] [format_value [dict get $bench dc_gain_db]]]
-    lappend rows [list "unity-gain frequency (kHz)" "g_m1 / 2 pi C_eff" [format_value [expr {[dict get $hand ugbw_hand]/1e3}]] [format_value [dict get $bench ugbw_khz]]]
+        [format %.1f [expr {[dict get $hand hand_gain_db] - 10*log10(1 + (1.0/[dict get $hand dominant])**2)}]] [format %.1f [dict get $bench dc_gain_db]]]
+    lappend rows [list "unity-gain frequency (kHz)" "g_m1 / 2 pi C_eff, lifted by the zero of CC2" [format_value [expr {[dict get $hand ugbw_hand]/1e3}]] [format_value [dict get $bench ugbw_khz]]]
     lappend rows [list "dominant pole (Hz)" "eq. 17 with C_C (1 + A_2) at N1" [format_value [dict get $hand dominant]] [format_value [dict get $operating dominant_hz]]]
     lappend rows [list "mirror pole (kHz)" "eq. 16, g_m7 / 2 pi C_MD" [format_value [expr {[dict get $hand mirror_pole]/1e3}]] "not simulated alone"]
     lappend rows [list "output pole, uncompensated (kHz)" "eq. 18" [format_value [expr {[dict get $hand output_pole]/1e3}]] "not simulated alone"]
@@ -457,9 +473,10 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
     append text [table {group "input-referred sigma (mV)"} $rows]
 
     append text "\n## Common-mode window of the follower at 0.81 V\n\n"
-    append text "The window is the run of common-mode voltages around [format_value $common_mode] V, in 10 mV steps, where the loop gain at 1 Hz is at least 80 dB. "
-    append text "The common mode must sit at least 25 mV inside it.\n\n"
-    append text [table {corner "temperature (C)" "low edge (V)" "high edge (V)" "inside (mV)" "25 mV held"} $window_rows]
+    append text "The window is the run of common-mode voltages around [format_value $common_mode] V, in 10 mV steps from 0.30 to 0.80 V, where the loop gain at 1 Hz is at least 80 dB "
+    append text "and the devices whose drain voltage moves with the common mode keep 4 kT/q across them: the tail MT, the upper devices of the input pair and of the output stage. "
+    append text "The common mode must sit at least 25 mV inside it. The last two columns give what ends the window at the first point outside each edge.\n\n"
+    append text [table {corner "temperature (C)" "low edge (V)" "high edge (V)" "inside (mV)" "25 mV held" "below the low edge" "above the high edge"} $window_rows]
     append text "\nThe narrowest margin is [format %.0f [lindex $narrowest 0]] mV, at [lindex $narrowest 1].\n\n"
 
     append text "## Headroom\n\n"

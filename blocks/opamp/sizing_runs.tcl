@@ -8,6 +8,9 @@ namespace eval ::nakprim::sizing {
     }
     variable running 0
     variable outputs [dict create]
+
+    # Devices whose drain voltage moves with the common mode
+    variable window_devices {MT n M1U n M2U n M9U n M10U p}
 }
 
 proc ::nakprim::sizing::library {} {
@@ -322,15 +325,37 @@ meas ac dominant_hz when loop_db=corner_db fall=1
 }
 }
 
-# Loop gain at 1 Hz over a common-mode sweep
+# Loop gain at 1 Hz over a common-mode sweep, with the drain voltages that move with it
 proc ::nakprim::sizing::window_deck {netlist section celsius supply} {
+    variable window_devices
     set deck [opamp_prelude $netlist $section $celsius $supply]
     append deck "\n.control\nset num_threads=1\nalter vprobe acmag = 1\n"
-    for {set millivolts 350} {$millivolts <= 750} {incr millivolts 10} {
+    for {set millivolts 300} {$millivolts <= 800} {incr millivolts 10} {
         append deck "alter vinp dc = [expr {$millivolts/1000.0}]\nac lin 1 1 1\n"
         append deck "let gain_$millivolts = db(-v(out)/v(inn))\nprint gain_$millivolts\n"
+        dict for {device type} $window_devices {
+            set name [string tolower $device]_$millivolts
+            append deck "let $name = abs([probe xdut.x[string tolower $device]_1 $type vds])\nprint $name\n"
+        }
     }
     append deck ".endc\n.end\n"
+}
+
+# Reasons that a common-mode point is outside the window, empty when it is inside
+# Each device here is a single device or the upper device of a composite, so it needs
+# 4 kT/q across it, and the loop gain must meet the specification's 80 dB.
+proc ::nakprim::sizing::window_reasons {gain drains celsius} {
+    set reasons {}
+    if {$gain < 80} {
+        lappend reasons "gain [format %.1f $gain] dB"
+    }
+    set four [expr {4*[thermal_voltage $celsius]}]
+    foreach device [lsort [dict keys $drains]] {
+        if {[dict get $drains $device] < $four} {
+            lappend reasons "$device V_DS [format %.3f [dict get $drains $device]] V"
+        }
+    }
+    return $reasons
 }
 
 # Loop gain at 1 Hz, as the ac bench reads it, and at 1 mHz, below the dominant pole

@@ -5,14 +5,14 @@ The fault
 ---------
 
 The planted fault ``input_upper_as_lower`` gives the upper devices of the input
-pair (M1U, M2U) the size of the lower ones (4 fingers of 5/2 um in place of 10
+pair (M1U, M2U) the size of the lower ones (8 fingers of 5/1 um in place of 20
 fingers of 5/0.5 um). It must fail the specification's 80 dB row of DC gain.
 The sizing script runs it on the schematic at every corner and at the nine
 supply and temperature points. Its table is in the sizing report (*Sizing of
 nakprim_opamp*, section "Planted fault input_upper_as_lower").
 
-The fault costs 0.3 to 0.6 dB of the gain at 1 Hz and 0.4 to 0.9 dB of the gain
-at 1 mHz. Its least gain at 1 Hz is 101.1 dB, at fs, -40 C and 0.81 V, so it
+The fault costs 0.2 to 0.7 dB of the gain at 1 Hz and 0.6 to 1.0 dB of the gain
+at 1 mHz. Its least gain at 1 Hz is 100.8 dB, at fs, 85 C and 0.81 V, so it
 passes the 80 dB row.
 
 Why the folded stage hides it
@@ -25,9 +25,9 @@ sizing report gives both), so the mirror sets most of the first stage's gain. A
 drop of the pair's output resistance changes the upper branch, which carries
 little weight.
 
-Note also that the dominant pole lies near 0.9 Hz. The ac bench reads the DC
-gain at 1 Hz, where the loop gain is held near the gain-bandwidth product over
-1 Hz, about 110 dB. A change of the true DC gain shows at 1 Hz only in part.
+Note also that the dominant pole lies near 0.7 Hz. The ac bench reads the DC
+gain at 1 Hz, where the loop gain has already fallen about 5 dB under its DC
+value. A change of the true DC gain shows at 1 Hz only in part.
 
 Stronger first stages
 ---------------------
@@ -46,12 +46,12 @@ cascoded     a cascode of 16 fingers of 5/2 um between M8U and N1, its gate
 both         the two changes together
 ============ ============================================================
 
-The quieter fold sources add less than 1.5 dB anywhere. The cascoded pull-down
-raises the gain at 1 mHz by 10 to 12 dB at 27 C, and both changes together by
-14 to 15 dB. At 1 Hz they add 2 dB at 27 C and up to 6 dB at fs, -40 C and
-0.81 V. With both changes the fault costs up to 2.8 dB at 1 mHz and 0.4 dB at
-1 Hz. No variant brings the faulted op-amp near 80 dB. The least faulted gain
-at 1 Hz in the study is that of the design itself, 101.1 dB.
+The quieter fold sources add 1.5 dB at most. The cascoded pull-down raises the
+gain at 1 mHz by 10 to 11 dB at 27 C, and both changes together by 13 to 14 dB.
+At 1 Hz they add 2 dB at 27 C and up to 5 dB at fs, -40 C and 0.81 V. With both
+changes the fault costs up to 3.0 dB at 1 mHz and 0.9 dB at 1 Hz. No variant
+brings the faulted op-amp near 80 dB. The least faulted gain at 1 Hz in the
+study is that of the design itself, 101.0 dB at fs, -40 C and 0.81 V.
 
 Decision
 --------

@@ -49,20 +49,22 @@ A device row is one diffusion strip crossed by poly fingers at a pitch of L + 0.
 
 ### Results on the schematic
 
+The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. `tests/opamp_bench.test` runs both decks on a two-pole behavioural model whose figures are worked out by hand.
+
 `signoff run signoff/opamp.toml` runs the benches `benches/ac.sp` and `benches/offset.sp` on the schematic at the seven corners of the specification, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V. With no layout yet, signoff reports the rows as met on the schematic and leaves them open. The worst values of that run are below.
 
 | row | limit | worst value | where |
 |---|---|---|---|
-| `dc_gain` | at least 80 dB | 101.4 dB | fs, -40 C, 0.81 V |
-| `ugbw` | at least 150 kHz | 214.9 kHz | tt_passive_high, 85 C, 0.99 V |
-| `phase_margin` | at least 50 deg | 67.2 deg | tt_passive_low, -40 C, 0.81 V |
+| `dc_gain` | at least 80 dB | 101.4 dB | fs, 85 C, 0.81 V |
+| `ugbw` | at least 150 kHz | 194.5 kHz | tt_passive_high, 85 C, 0.99 V |
+| `phase_margin` | at least 50 deg | 69.9 deg | tt_passive_low, -40 C, 0.81 V |
 | `supply_current` | at most 1.5 uA | 1.33 uA | fs, 85 C, 0.99 V |
-| `offset_sigma` | at most 3 mV | 1.43 mV | tt, 40 samples |
-| `cmrr` | at least 70 dB | 80.7 dB | fs, -40 C, 0.99 V |
-| `psrr` (stretch) | at least 70 dB | 63.0 dB, missed | fs, -40 C, 0.81 V |
-| `noise_1k` (stretch) | at most 300 nV/rtHz | 223.8 nV/rtHz | fs, 85 C, 0.99 V |
+| `offset_sigma` | at most 3 mV | 1.31 mV | tt, 40 samples |
+| `cmrr` | at least 70 dB | 83.8 dB | fs, -40 C, 0.99 V |
+| `psrr` (stretch) | at least 70 dB | 63.5 dB, missed | fs, -40 C, 0.81 V |
+| `noise_1k` (stretch) | at most 300 nV/rtHz | 216.8 nV/rtHz | fs, 85 C, 0.99 V |
 
-The slew rows have no bench yet, and the area row waits for the layout. The planted fault `input_upper_as_lower` costs less than 1 dB on the schematic and passes the gain row. `doc/studies/input_upper_as_lower.rst` gives the figures and the variants that were tried.
+The slew rows have no bench yet, and the area row waits for the layout. The planted fault `input_upper_as_lower` costs 1 dB at most on the schematic and passes the gain row. `doc/studies/input_upper_as_lower.rst` gives the figures and the variants that were tried.
 
 ## Set-up and use
 

@@ -26,27 +26,27 @@ Each device is written as fingers of the size shown. IC is the inversion coeffic
 | MB3 | n | 3.5 | 4 | 1 | 0.071 | 1.45 | 1.35 | 50.0 | 53.6 |
 | MB4L | p | 10.5 | 20 | 2 | 0.24 | 1.14 | 0.910 | 50.0 | 53.6 |
 | MB4U | p | 5.25 | 1 | 1 | 0.048 | 1.14 | 1.06 | 50.0 | 53.6 |
-| MT | n | 3.5 | 4 | 4 | 0.071 | 5.81 | 5.13 | 200 | 202 |
-| M1L | n | 5 | 2 | 4 | 0.012 | 2.91 | 2.80 | 100 | 101 |
-| M1U | n | 5 | 0.5 | 10 | 0.0012 | 2.91 | 2.86 | 100 | 101 |
-| M2L | n | 5 | 2 | 4 | 0.012 | 2.91 | 2.79 | 100 | 101 |
-| M2U | n | 5 | 0.5 | 10 | 0.0012 | 2.91 | 2.85 | 100 | 101 |
+| MT | n | 3.5 | 4 | 4 | 0.071 | 5.81 | 5.16 | 200 | 203 |
+| M1L | n | 5 | 1 | 8 | 0.0031 | 2.91 | 2.93 | 100 | 102 |
+| M1U | n | 5 | 0.5 | 20 | 0.00062 | 2.91 | 2.91 | 100 | 102 |
+| M2L | n | 5 | 1 | 8 | 0.0031 | 2.91 | 2.92 | 100 | 101 |
+| M2U | n | 5 | 0.5 | 20 | 0.00062 | 2.91 | 2.90 | 100 | 101 |
 | M3L | p | 12 | 6 | 8 | 0.062 | 4.57 | 3.81 | 200 | 200 |
 | M3U | p | 12 | 1.2 | 8 | 0.012 | 4.57 | 4.37 | 200 | 200 |
 | M4L | p | 12 | 6 | 8 | 0.062 | 4.57 | 3.81 | 200 | 200 |
 | M4U | p | 12 | 1.2 | 8 | 0.012 | 4.57 | 4.37 | 200 | 200 |
-| M5 | p | 12 | 1 | 16 | 0.0026 | 2.28 | 2.46 | 100 | 99.3 |
-| M6 | p | 12 | 1 | 16 | 0.0026 | 2.28 | 2.46 | 100 | 99.5 |
-| M7L | n | 7.5 | 6 | 2 | 0.050 | 2.91 | 2.58 | 100 | 99.3 |
-| M7U | n | 5 | 2 | 16 | 0.0031 | 2.91 | 2.91 | 100 | 99.3 |
-| M8L | n | 7.5 | 6 | 2 | 0.050 | 2.91 | 2.59 | 100 | 99.5 |
-| M8U | n | 5 | 2 | 16 | 0.0031 | 2.91 | 2.92 | 100 | 99.5 |
+| M5 | p | 12 | 1 | 16 | 0.0026 | 2.28 | 2.45 | 100 | 98.7 |
+| M6 | p | 12 | 1 | 16 | 0.0026 | 2.28 | 2.44 | 100 | 98.9 |
+| M7L | n | 7.5 | 6 | 2 | 0.050 | 2.91 | 2.57 | 100 | 98.7 |
+| M7U | n | 5 | 2 | 16 | 0.0031 | 2.91 | 2.89 | 100 | 98.7 |
+| M8L | n | 7.5 | 6 | 2 | 0.050 | 2.91 | 2.57 | 100 | 98.9 |
+| M8U | n | 5 | 2 | 16 | 0.0031 | 2.91 | 2.90 | 100 | 98.9 |
 | M9L | n | 2.5 | 1 | 2 | 0.15 | 17.4 | 13.8 | 600 | 607 |
 | M9U | n | 2.5 | 0.5 | 12 | 0.012 | 17.4 | 15.6 | 600 | 607 |
 | M10L | p | 12 | 6 | 24 | 0.062 | 13.7 | 11.6 | 600 | 607 |
 | M10U | p | 12 | 1.2 | 24 | 0.012 | 13.7 | 13.3 | 600 | 607 |
 
-The compensation takes 2 units for CC1 and 7 for CC2. Of the current through CC2, a share of 0.93 reaches N1, the rest flowing into the drain of M8L, so the effective capacitance is 1.76 pF for a hand g_m1 of 2.91 uS and a unity-gain target of 250 kHz.
+The compensation takes 2 units for CC1 and 9 for CC2. Of the current through CC2, a share of 0.93 reaches N1, the rest flowing into the drain of M8L, so the effective capacitance is 2.14 pF for a hand g_m1 of 2.91 uS. The zero of CC2 lifts the loop gain near the crossing, and the units are the most whose crossing, by the hand form, still meets the least target of 250 kHz.
 
 ## Composites alone
 
@@ -57,7 +57,7 @@ Each composite runs alone at its design current with 0.300 V across it. The hand
 | reference | 8.00 | 0.0756 | 0.0420 | 98.8 | 98.7 | 48.0 | 48.0 |
 | pmos_bias | 5.00 | 0.0785 | 0.0724 | 202 | 202 | 51.8 | 51.8 |
 | cascode_bias | 5.00 | 0.0785 | 0.0913 | 401 | 401 | 50.8 | 50.8 |
-| input_pair | 10.0 | 0.0825 | 0.0379 | 90.7 | 90.6 | 47.9 | 47.9 |
+| input_pair | 5.00 | 0.0617 | 0.0351 | 76.8 | 76.7 | 46.7 | 46.7 |
 | fold_sources | 5.00 | 0.0785 | 0.0724 | 101 | 101 | 51.8 | 51.8 |
 | mirror | 16.0 | 0.0975 | 0.0628 | 435 | 432 | 61.1 | 61.1 |
 | driver | 12.0 | 0.0883 | 0.0629 | 28.0 | 28.0 | 51.7 | 51.7 |
@@ -75,8 +75,8 @@ Early voltages I_D/g_ds of each device alone, saturated at 0.3 V:
 | cascode_bias lower | p | 20 | 16.2 |
 | cascode_bias upper | p | 1 | 1.62 |
 | tail | n | 4 | 4.47 |
-| input_pair lower | n | 2 | 3.17 |
-| input_pair upper | n | 0.5 | 2.16 |
+| input_pair lower | n | 1 | 2.17 |
+| input_pair upper | n | 0.5 | 2.15 |
 | fold_sources lower | p | 6 | 10.2 |
 | fold_sources upper | p | 1.2 | 2.04 |
 | cascodes | p | 1 | 1.70 |
@@ -93,26 +93,26 @@ The simulated column comes from the op-amp schematic. DC gain, unity-gain freque
 
 | figure | hand form | hand | simulated |
 |---|---|---|---|
-| first-stage gain (dB) | g_m1 (R_up \|\| R_mirror), eqs. 10 to 12 | 60.7 | 60.5 |
+| first-stage gain (dB) | g_m1 (R_up \|\| R_mirror), eqs. 10 to 12 | 60.6 | 60.7 |
 | second-stage gain (dB) | g_m9 (R_9 \|\| R_10), eqs. 13 and 14 | 48.5 | 48.9 |
-| DC gain at 10 mHz (dB) | eq. 15 | 109 | 109 |
-| DC gain as the bench reads it, at 1 Hz (dB) | eq. 15 and the dominant pole | 106 | 106 |
-| unity-gain frequency (kHz) | g_m1 / 2 pi C_eff | 263 | 301 |
-| dominant pole (Hz) | eq. 17 with C_C (1 + A_2) at N1 | 0.909 | 0.850 |
+| DC gain at 10 mHz (dB) | eq. 15 | 109.1 | 109.6 |
+| DC gain as the bench reads it, at 1 Hz (dB) | eq. 15 and the dominant pole | 104.7 | 104.8 |
+| unity-gain frequency (kHz) | g_m1 / 2 pi C_eff, lifted by the zero of CC2 | 284 | 282 |
+| dominant pole (Hz) | eq. 17 with C_C (1 + A_2) at N1 | 0.756 | 0.707 |
 | mirror pole (kHz) | eq. 16, g_m7 / 2 pi C_MD | 221 | not simulated alone |
-| output pole, uncompensated (kHz) | eq. 18 | 0.877 | not simulated alone |
+| output pole, uncompensated (kHz) | eq. 18 | 0.847 | not simulated alone |
 | non-dominant pair (kHz) | sqrt(g_m9 g_mc / C_N1 C_L) / 2 pi | 1511 | not simulated alone |
 | zero of CC1 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 1493 | not simulated alone |
-| zero of CC2 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 427 | not simulated alone |
-| phase margin (deg) | 90 - pair + zero of CC1 - mirror doublet | 70.9 | 80.4 |
+| zero of CC2 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 332 | not simulated alone |
+| phase margin (deg) | 90 - pair + zero of CC1 - mirror doublet | 70.7 | 87.5 |
 | supply current (uA) | sum of the branches, 1.25 | 1.25 | 1.26 |
-| offset sigma (mV) | parts under mismatch, below | 1.29 | 1.43 |
+| offset sigma (mV) | parts under mismatch, below | 1.39 | 1.31 |
 
-In the first stage, the resistance looking up into N1 is 2.54 GOhm by eq. 12, with the fold sources (101 MOhm) and the input pair (90.7 MOhm) at the source of M6, against 435 MOhm of the mirror below N1.
+In the first stage, the resistance looking up into N1 is 2.32 GOhm by eq. 12, with the fold sources (101 MOhm) and the input pair (76.8 MOhm) at the source of M6, against 435 MOhm of the mirror below N1.
 
 The zeros and the non-dominant poles are not taken out of the simulation one by one. The phase margin is the simulated figure that holds them all. The capacitance at N1 is 74.8 fF of M9 gate, with the drains of M6 and M8U left out, against a bound of 437 fF that keeps the non-dominant pair 2.50 times above the target unity-gain frequency. M9 has 20.0 um2 of gate, and the bound allows 117 um2 at the same capacitance per area.
 
-The 40 offset samples have a mean of 0.149 mV.
+The 40 offset samples have a mean of -0.0774 mV.
 
 ## Offset budget
 
@@ -120,40 +120,40 @@ Each matched group ran as 40 diode-connected copies alone at tt_mm. A pair's dif
 
 | group | input-referred sigma (mV) |
 |---|---|
-| input_pair | 0.806 |
-| fold_sources | 0.791 |
-| mirror | 0.617 |
-| total | 1.29 |
+| input_pair | 1.01 |
+| fold_sources | 0.755 |
+| mirror | 0.585 |
+| total | 1.39 |
 
 ## Common-mode window of the follower at 0.81 V
 
-The window is the run of common-mode voltages around 0.550 V, in 10 mV steps, where the loop gain at 1 Hz is at least 80 dB. The common mode must sit at least 25 mV inside it.
+The window is the run of common-mode voltages around 0.550 V, in 10 mV steps from 0.30 to 0.80 V, where the loop gain at 1 Hz is at least 80 dB and the devices whose drain voltage moves with the common mode keep 4 kT/q across them: the tail MT, the upper devices of the input pair and of the output stage. The common mode must sit at least 25 mV inside it. The last two columns give what ends the window at the first point outside each edge.
 
-| corner | temperature (C) | low edge (V) | high edge (V) | inside (mV) | 25 mV held |
-|---|---|---|---|---|---|
-| tt | -40 | 0.35 | 0.73 | 180 | yes |
-| tt | 27 | 0.35 | 0.72 | 170 | yes |
-| tt | 85 | 0.35 | 0.71 | 160 | yes |
-| ss | -40 | 0.36 | 0.73 | 180 | yes |
-| ss | 27 | 0.35 | 0.72 | 170 | yes |
-| ss | 85 | 0.35 | 0.71 | 160 | yes |
-| ff | -40 | 0.35 | 0.73 | 180 | yes |
-| ff | 27 | 0.35 | 0.72 | 170 | yes |
-| ff | 85 | 0.35 | 0.71 | 160 | yes |
-| sf | -40 | 0.35 | 0.73 | 180 | yes |
-| sf | 27 | 0.35 | 0.72 | 170 | yes |
-| sf | 85 | 0.35 | 0.71 | 160 | yes |
-| fs | -40 | 0.37 | 0.72 | 170 | yes |
-| fs | 27 | 0.35 | 0.71 | 160 | yes |
-| fs | 85 | 0.35 | 0.70 | 150 | yes |
-| tt_passive_low | -40 | 0.35 | 0.73 | 180 | yes |
-| tt_passive_low | 27 | 0.35 | 0.72 | 170 | yes |
-| tt_passive_low | 85 | 0.35 | 0.71 | 160 | yes |
-| tt_passive_high | -40 | 0.35 | 0.73 | 180 | yes |
-| tt_passive_high | 27 | 0.35 | 0.72 | 170 | yes |
-| tt_passive_high | 85 | 0.35 | 0.71 | 160 | yes |
+| corner | temperature (C) | low edge (V) | high edge (V) | inside (mV) | 25 mV held | below the low edge | above the high edge |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.49 | 0.66 | 60 | yes | MT V_DS 0.080 V at 0.48 V | M10U V_DS 0.078 V at 0.67 V |
+| tt | 27 | 0.44 | 0.63 | 80 | yes | MT V_DS 0.103 V at 0.43 V | M10U V_DS 0.102 V at 0.64 V |
+| tt | 85 | 0.39 | 0.61 | 60 | yes | MT V_DS 0.118 V at 0.38 V | M10U V_DS 0.116 V at 0.62 V |
+| ss | -40 | 0.51 | 0.67 | 40 | yes | MT V_DS 0.077 V at 0.50 V | M10U V_DS 0.072 V at 0.68 V |
+| ss | 27 | 0.46 | 0.64 | 90 | yes | MT V_DS 0.101 V at 0.45 V | M10U V_DS 0.095 V at 0.65 V |
+| ss | 85 | 0.41 | 0.61 | 60 | yes | MT V_DS 0.115 V at 0.40 V | M10U V_DS 0.119 V at 0.62 V |
+| ff | -40 | 0.46 | 0.66 | 90 | yes | MT V_DS 0.074 V at 0.45 V | M10U V_DS 0.075 V at 0.67 V |
+| ff | 27 | 0.41 | 0.63 | 80 | yes | MT V_DS 0.098 V at 0.40 V | M10U V_DS 0.099 V at 0.64 V |
+| ff | 85 | 0.37 | 0.60 | 50 | yes | MT V_DS 0.121 V at 0.36 V | M10U V_DS 0.123 V at 0.61 V |
+| sf | -40 | 0.45 | 0.67 | 100 | yes | MT V_DS 0.074 V at 0.44 V | M10U V_DS 0.073 V at 0.68 V |
+| sf | 27 | 0.40 | 0.64 | 90 | yes | MT V_DS 0.097 V at 0.39 V | M10U V_DS 0.097 V at 0.65 V |
+| sf | 85 | 0.36 | 0.61 | 60 | yes | MT V_DS 0.120 V at 0.35 V | M10U V_DS 0.120 V at 0.62 V |
+| fs | -40 | 0.52 | 0.66 | 30 | yes | MT V_DS 0.077 V at 0.51 V | M10U V_DS 0.074 V at 0.67 V |
+| fs | 27 | 0.47 | 0.63 | 80 | yes | MT V_DS 0.101 V at 0.46 V | M10U V_DS 0.097 V at 0.64 V |
+| fs | 85 | 0.42 | 0.60 | 50 | yes | MT V_DS 0.116 V at 0.41 V | M10U V_DS 0.121 V at 0.61 V |
+| tt_passive_low | -40 | 0.49 | 0.66 | 60 | yes | MT V_DS 0.080 V at 0.48 V | M10U V_DS 0.078 V at 0.67 V |
+| tt_passive_low | 27 | 0.44 | 0.63 | 80 | yes | MT V_DS 0.103 V at 0.43 V | M10U V_DS 0.102 V at 0.64 V |
+| tt_passive_low | 85 | 0.39 | 0.61 | 60 | yes | MT V_DS 0.118 V at 0.38 V | M10U V_DS 0.116 V at 0.62 V |
+| tt_passive_high | -40 | 0.49 | 0.66 | 60 | yes | MT V_DS 0.080 V at 0.48 V | M10U V_DS 0.078 V at 0.67 V |
+| tt_passive_high | 27 | 0.44 | 0.63 | 80 | yes | MT V_DS 0.103 V at 0.43 V | M10U V_DS 0.102 V at 0.64 V |
+| tt_passive_high | 85 | 0.39 | 0.61 | 60 | yes | MT V_DS 0.118 V at 0.38 V | M10U V_DS 0.116 V at 0.62 V |
 
-The narrowest margin is 150 mV, at fs, 85 C.
+The narrowest margin is 30 mV, at fs, -40 C.
 
 ## Headroom
 
@@ -166,11 +166,11 @@ A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-c
 | fs, -40 C, 0.81 V | MB2 | 0.376 | 0.154 | diode |
 | fs, -40 C, 0.81 V | MB3 | 0.359 | 0.080 | holds |
 | fs, -40 C, 0.81 V | MB4 | 0.451 | 0.173 | diode |
-| fs, -40 C, 0.81 V | MT | 0.094 | 0.080 | holds |
-| fs, -40 C, 0.81 V | M1 | 0.524 | 0.104 | holds |
-| fs, -40 C, 0.81 V | M2 | 0.529 | 0.104 | holds |
-| fs, -40 C, 0.81 V | M3 | 0.191 | 0.150 | holds |
-| fs, -40 C, 0.81 V | M4 | 0.186 | 0.150 | holds |
+| fs, -40 C, 0.81 V | MT | 0.110 | 0.080 | holds |
+| fs, -40 C, 0.81 V | M1 | 0.508 | 0.105 | holds |
+| fs, -40 C, 0.81 V | M2 | 0.513 | 0.105 | holds |
+| fs, -40 C, 0.81 V | M3 | 0.192 | 0.150 | holds |
+| fs, -40 C, 0.81 V | M4 | 0.187 | 0.150 | holds |
 | fs, -40 C, 0.81 V | M5 | 0.180 | 0.080 | holds |
 | fs, -40 C, 0.81 V | M6 | 0.082 | 0.080 | holds |
 | fs, -40 C, 0.81 V | M7 | 0.439 | 0.129 | diode |
@@ -184,9 +184,9 @@ A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-c
 | sf, 85 C, 0.81 V | MB2 | 0.396 | 0.198 | diode |
 | sf, 85 C, 0.81 V | MB3 | 0.336 | 0.123 | holds |
 | sf, 85 C, 0.81 V | MB4 | 0.474 | 0.218 | diode |
-| sf, 85 C, 0.81 V | MT | 0.253 | 0.123 | holds |
-| sf, 85 C, 0.81 V | M1 | 0.358 | 0.182 | holds |
-| sf, 85 C, 0.81 V | M2 | 0.360 | 0.182 | holds |
+| sf, 85 C, 0.81 V | MT | 0.286 | 0.123 | holds |
+| sf, 85 C, 0.81 V | M1 | 0.324 | 0.172 | holds |
+| sf, 85 C, 0.81 V | M2 | 0.326 | 0.172 | holds |
 | sf, 85 C, 0.81 V | M3 | 0.199 | 0.194 | holds |
 | sf, 85 C, 0.81 V | M4 | 0.197 | 0.194 | holds |
 | sf, 85 C, 0.81 V | M5 | 0.332 | 0.123 | holds |
@@ -202,13 +202,13 @@ A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-c
 | sf, -40 C, 0.81 V | MB2 | 0.652 | 0.149 | diode |
 | sf, -40 C, 0.81 V | MB3 | 0.091 | 0.080 | holds |
 | sf, -40 C, 0.81 V | MB4 | 0.719 | 0.166 | diode |
-| sf, -40 C, 0.81 V | MT | 0.146 | 0.080 | holds |
-| sf, -40 C, 0.81 V | M1 | 0.491 | 0.113 | holds |
-| sf, -40 C, 0.81 V | M2 | 0.493 | 0.113 | holds |
+| sf, -40 C, 0.81 V | MT | 0.165 | 0.080 | holds |
+| sf, -40 C, 0.81 V | M1 | 0.471 | 0.110 | holds |
+| sf, -40 C, 0.81 V | M2 | 0.474 | 0.110 | holds |
 | sf, -40 C, 0.81 V | M3 | 0.173 | 0.140 | holds |
 | sf, -40 C, 0.81 V | M4 | 0.171 | 0.140 | holds |
 | sf, -40 C, 0.81 V | M5 | 0.255 | 0.080 | holds |
-| sf, -40 C, 0.81 V | M6 | 0.165 | 0.080 | holds |
+| sf, -40 C, 0.81 V | M6 | 0.164 | 0.080 | holds |
 | sf, -40 C, 0.81 V | M7 | 0.382 | 0.131 | diode |
 | sf, -40 C, 0.81 V | M8 | 0.475 | 0.132 | holds |
 | sf, -40 C, 0.81 V | M9 | 0.550 | 0.138 | holds |
@@ -224,12 +224,12 @@ The fault gives M1U and M2U the fingers of M1L and M2L. The loop gain at 1 Hz, w
 
 | corner | design, 1 Hz (dB) | fault, 1 Hz (dB) | design, 1 mHz (dB) | fault, 1 mHz (dB) | least design, 1 Hz (dB) | least fault, 1 Hz (dB) |
 |---|---|---|---|---|---|---|
-| tt | 105.6 | 105.2 | 109.3 | 108.7 | 103.2 (85 C, 0.81 V) | 102.6 (85 C, 0.81 V) |
-| ss | 105.1 | 104.7 | 108.2 | 107.7 | 102.4 (85 C, 0.81 V) | 101.9 (85 C, 0.81 V) |
-| ff | 106.0 | 105.6 | 110.4 | 109.7 | 103.7 (85 C, 0.81 V) | 103.1 (85 C, 0.81 V) |
-| sf | 105.8 | 105.4 | 109.9 | 109.2 | 103.5 (85 C, 0.81 V) | 103.0 (85 C, 0.81 V) |
-| fs | 105.1 | 104.8 | 108.3 | 107.8 | 101.4 (-40 C, 0.81 V) | 101.1 (-40 C, 0.81 V) |
-| tt_passive_low | 106.2 | 105.8 | 109.3 | 108.7 | 103.7 (85 C, 0.81 V) | 103.1 (85 C, 0.81 V) |
-| tt_passive_high | 104.9 | 104.6 | 109.3 | 108.7 | 102.6 (85 C, 0.81 V) | 102.1 (85 C, 0.81 V) |
+| tt | 104.8 | 104.6 | 109.6 | 108.9 | 102.4 (85 C, 0.81 V) | 101.9 (85 C, 0.81 V) |
+| ss | 104.4 | 104.2 | 108.5 | 107.9 | 101.8 (85 C, 0.81 V) | 101.3 (85 C, 0.81 V) |
+| ff | 105.1 | 104.9 | 110.6 | 109.8 | 102.8 (85 C, 0.81 V) | 102.4 (85 C, 0.81 V) |
+| sf | 105.0 | 104.7 | 110.1 | 109.4 | 102.7 (85 C, 0.81 V) | 102.2 (85 C, 0.81 V) |
+| fs | 104.5 | 104.2 | 108.6 | 108.0 | 101.4 (85 C, 0.81 V) | 100.8 (85 C, 0.81 V) |
+| tt_passive_low | 105.6 | 105.3 | 109.6 | 108.9 | 103.0 (85 C, 0.81 V) | 102.5 (85 C, 0.81 V) |
+| tt_passive_high | 104.1 | 103.8 | 109.6 | 108.9 | 101.7 (85 C, 0.81 V) | 101.3 (85 C, 0.81 V) |
 
-Without the fault the least gain is 101.4 dB (fs, -40 C, 0.81 V). With it the least gain is 101.1 dB (fs, -40 C, 0.81 V), so the fault passes the specification's 80 dB row and stays a listed miss.
+Without the fault the least gain is 101.4 dB (fs, 85 C, 0.81 V). With it the least gain is 100.8 dB (fs, 85 C, 0.81 V), so the fault passes the specification's 80 dB row and stays a listed miss.
