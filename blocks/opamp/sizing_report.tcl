@@ -72,6 +72,7 @@ proc ::nakprim::sizing::jobs {netlist faulted} {
 # signoff's own benches on the schematic
 proc ::nakprim::sizing::signoff_figures {} {
     variable root
+    variable samples
     set config [file join $root signoff opamp.toml]
     set ac [exec signoff sim $config ac --schematic --corner tt --at temp=27 --at vdd=0.9 2>@1]
     set figures [dict create]
@@ -94,10 +95,10 @@ proc ::nakprim::sizing::signoff_figures {} {
             lappend values $value
         }
     }
-    if {[llength $values] != 40} {
-        error "sizing: found [llength $values] offset samples, not 40"
+    if {[llength $values] != $samples} {
+        error "sizing: found [llength $values] offset samples, not $samples"
     }
-    dict set figures offset_mean_mv [expr {[tcl::mathop::+ {*}$values]/40.0}]
+    dict set figures offset_mean_mv [expr {[tcl::mathop::+ {*}$values]/double($samples)}]
     need $figures signoff {dc_gain_db ugbw_khz phase_margin_deg supply_current_ua}
     return $figures
 }
@@ -115,6 +116,7 @@ proc ::nakprim::sizing::main {args} {
     variable common_mode
     variable ugbw_target
     variable window_devices
+    variable samples
 
     set options [dict create -workers 2 -report [file join $root blocks opamp sizing.md] -build [file join $root build sizing]]
     if {[llength $args] % 2} {
@@ -262,7 +264,7 @@ proc ::nakprim::sizing::main {args} {
     foreach group {input_pair fold_sources mirror} {
         set values {}
         set figures [dict get $results mismatch_$group]
-        for {set copy 1} {$copy <= 40} {incr copy} {
+        for {set copy 1} {$copy <= $samples} {incr copy} {
             need $figures mismatch_$group [list gate_$copy]
             lappend values [dict get $figures gate_$copy]
         }
@@ -288,7 +290,7 @@ proc ::nakprim::sizing::main {args} {
             set figures [dict get $results $name]
             set sweep {}
             set reasons [dict create]
-            for {set millivolts 300} {$millivolts <= 800} {incr millivolts 10} {
+            foreach millivolts [window_points] {
                 set drains [dict create]
                 foreach device [dict keys $window_devices] {
                     set key [string tolower $device]_$millivolts
@@ -401,6 +403,7 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
     variable ugbw_target
     variable common_mode
     variable pole_ratio
+    variable samples
     set operating [dict get $results operating_tt]
     set pi [expr {acos(-1)}]
 
@@ -435,7 +438,7 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
     append text "\n## Op-amp at tt, 27 C, 0.9 V\n\n"
     append text "The simulated column comes from the op-amp schematic. DC gain, unity-gain frequency, phase margin and supply current are those of signoff's ac bench "
     append text "(`signoff sim signoff/opamp.toml ac --schematic`), the stage gains are read at 10 mHz, below the dominant pole, and the dominant pole from the loop gain of the sizing's own follower deck, "
-    append text "and the offset sigma is signoff's 40-sample run of the offset bench.\n\n"
+    append text "and the offset sigma is signoff's $samples-sample run of the offset bench.\n\n"
     set rows {}
     lappend rows [list "first-stage gain (dB)" "g_m1 (R_up \\|\\| R_mirror), eqs. 10 to 12" [format %.1f [expr {20*log10([dict get $hand first_stage])}]] [format %.1f [dict get $operating first_stage_db]]]
     lappend rows [list "second-stage gain (dB)" "g_m9 (R_9 \\|\\| R_10), eqs. 13 and 14" [format %.1f [expr {20*log10([dict get $hand second_stage])}]] [format %.1f [dict get $operating second_stage_db]]]
@@ -460,10 +463,10 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
     append text "The capacitance at N1 is [format_value [expr {[dict get $hand n1_c]*1e15}]] fF of M9 gate, with the drains of M6 and M8U left out, against a bound of [format_value [expr {[dict get $hand n1_bound]*1e15}]] fF "
     append text "that keeps the non-dominant pair [format_value $pole_ratio] times above the target unity-gain frequency. "
     append text "M9 has [format_value [dict get $hand driver_area]] um2 of gate, and the bound allows [format_value [dict get $hand area_bound]] um2 at the same capacitance per area.\n\n"
-    append text "The 40 offset samples have a mean of [format_value [dict get $bench offset_mean_mv]] mV.\n\n"
+    append text "The $samples offset samples have a mean of [format_value [dict get $bench offset_mean_mv]] mV.\n\n"
 
     append text "## Offset budget\n\n"
-    append text "Each matched group ran as 40 diode-connected copies alone at tt_mm. A pair's difference has sqrt(2) times the spread of one copy, "
+    append text "Each matched group ran as $samples diode-connected copies alone at tt_mm. A pair's difference has sqrt(2) times the spread of one copy, "
     append text "and the fold sources and the mirror are referred to the input by their g_m over that of the input pair.\n\n"
     set rows {}
     dict for {group term} $offset_terms {

@@ -325,12 +325,21 @@ meas ac dominant_hz when loop_db=corner_db fall=1
 }
 }
 
+# Common-mode points of the window sweep, in mV
+proc ::nakprim::sizing::window_points {} {
+    set points {}
+    for {set millivolts 300} {$millivolts <= 800} {incr millivolts 10} {
+        lappend points $millivolts
+    }
+    return $points
+}
+
 # Loop gain at 1 Hz over a common-mode sweep, with the drain voltages that move with it
 proc ::nakprim::sizing::window_deck {netlist section celsius supply} {
     variable window_devices
     set deck [opamp_prelude $netlist $section $celsius $supply]
     append deck "\n.control\nset num_threads=1\nalter vprobe acmag = 1\n"
-    for {set millivolts 300} {$millivolts <= 800} {incr millivolts 10} {
+    foreach millivolts [window_points] {
         append deck "alter vinp dc = [expr {$millivolts/1000.0}]\nac lin 1 1 1\n"
         append deck "let gain_$millivolts = db(-v(out)/v(inn))\nprint gain_$millivolts\n"
         dict for {device type} $window_devices {
