@@ -11,31 +11,43 @@ CELLS := $(sort $(wildcard cells/*.tcl))
 NAMES := $(notdir $(basename $(CELLS)))
 PACKAGE := $(wildcard nakprim/*.tcl nakprim/kit/*.tcl)
 
-.PHONY: all layout netlists check test signoff sizing fixtures pictures clean
+.PHONY: all layout netlists lef check test signoff sizing fixtures pictures clean
 .DELETE_ON_ERROR:
 
-all: layout netlists check signoff
+all: layout netlists lef check signoff
 
 layout: $(NAMES:%=build/gds/%.gds)
 
 netlists: $(NAMES:%=build/netlist/%.spice)
 
+lef: $(NAMES:%=build/lef/%.lef)
+
 # Magic exits 0 after a script error, so the rule checks for its outputs.
 build/gds/%.gds: cells/%.tcl $(PACKAGE) scripts/draw.tcl
+	@mkdir -p build
 	@rm -f $@ build/mag/$*.mag
 	NAKPRIM_BUILD=build NAKPRIM_CELLS=$< $(MAGIC) scripts/draw.tcl > build/draw_$*.log 2>&1 || true
 	@test -s $@ && test -s build/mag/$*.mag || { tail -n 5 build/draw_$*.log; echo "draw failed: $*"; exit 1; }
 
+# The GDS rule writes the .mag too
+$(NAMES:%=build/mag/%.mag): build/mag/%.mag: build/gds/%.gds ;
+
+# The script fails on a layout it can't read, and the output is checked as for the GDS.
+build/lef/%.lef: build/mag/%.mag scripts/lef.tcl
+	@rm -f $@
+	NAKPRIM_BUILD=build NAKPRIM_LAYOUTS=$< $(MAGIC) scripts/lef.tcl > build/lef_$*.log 2>&1 || { tail -n 5 build/lef_$*.log; echo "lef failed: $*"; exit 1; }
+	@test -s $@ || { tail -n 5 build/lef_$*.log; echo "lef failed: $*"; exit 1; }
+
 build/netlist/%.spice: cells/%.tcl $(PACKAGE) scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl build $<
 
-check: layout netlists
+check: layout netlists lef
 	$(TCLSH) scripts/check.tcl build
 
 test: netlists
 	@$(TCLSH) tests/all.tcl
 
-signoff: layout netlists
+signoff: layout netlists lef
 	signoff run signoff/primitives.toml
 	signoff run signoff/opamp.toml
 

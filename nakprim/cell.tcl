@@ -2,9 +2,7 @@
 
 namespace eval ::nakprim {
     variable keys
-    set keys(guard_ring)     {primitive kit ring width height}
-    set keys(composite_pair) {primitive kit device pattern dummies ring lower upper}
-    set keys(device)         {w l fingers m nets}
+    set keys(device) {w l fingers m nets}
     variable patterns {interdigitated common_centroid}
 }
 
@@ -65,10 +63,9 @@ proc ::nakprim::require_keys {where cell wanted} {
     }
 }
 
-# Validation
+# Validation common to every primitive; the primitive's own check follows
 proc ::nakprim::check_cell {where cell} {
     variable keys
-    variable patterns
     if {![dict exists $cell primitive]} {
         refuse $where primitive "missing"
     }
@@ -86,50 +83,40 @@ proc ::nakprim::check_cell {where cell} {
     if {![dict exists $::nakprim::kit::taps $ring]} {
         refuse $where ring "unknown ring type '$ring'"
     }
+    ${primitive}_check $where $cell
+}
 
-    switch -- $primitive {
-        guard_ring {
-            number $where width [dict get $cell width]
-            number $where height [dict get $cell height]
-        }
-        composite_pair {
-            set device [dict get $cell device]
-            if {![dict exists $::nakprim::kit::devices $device]} {
-                refuse $where device "unknown device '$device'"
-            }
-            set info [dict get $::nakprim::kit::devices $device]
-            if {$ring ne [dict get $info tap]} {
-                refuse $where ring "$device needs a [dict get $info tap] ring, not $ring"
-            }
-            set pattern [dict get $cell pattern]
-            if {$pattern ni $patterns} {
-                refuse $where pattern "unknown pattern '$pattern'"
-            }
-            if {$pattern ne "interdigitated"} {
-                refuse $where pattern "a composite pair holds one device a row, which can't make $pattern"
-            }
-            set dummies [dict get $cell dummies]
-            if {![string is integer -strict $dummies] || $dummies < 1} {
-                refuse $where dummies "a matched group needs at least 1 dummy at each row end, not '$dummies'"
-            }
-            foreach part {lower upper} {
-                check_device $where $part [dict get $cell $part] $info
-            }
-            set lower [dict get $cell lower nets]
-            set upper [dict get $cell upper nets]
-            if {[dict get $lower d] ne [dict get $upper s]} {
-                refuse $where nets "the lower drain and the upper source must be one internal node"
-            }
-            if {[dict get $lower g] ne [dict get $upper g]} {
-                refuse $where nets "the lower and upper gates must be joined"
-            }
-            set names [list [dict get $upper d] [dict get $lower g] [dict get $lower d] \
-                [dict get $lower s] [dict get $::nakprim::kit::taps $ring net]]
-            if {[llength [lsort -unique $names]] != 5} {
-                refuse $where nets "terminals [join $names {, }] must be five distinct nets"
-            }
-        }
+# The kit's entry for a cell's device, which must be of the kind given
+proc ::nakprim::kit_device {where cell kind what} {
+    set device [dict get $cell device]
+    if {![dict exists $::nakprim::kit::devices $device]} {
+        refuse $where device "unknown device '$device'"
     }
+    set info [dict get $::nakprim::kit::devices $device]
+    if {[dict get $info kind] ne $kind} {
+        refuse $where device "$device is no $what"
+    }
+    return $info
+}
+
+# Device kind, ring, pattern and dummies of a matched group
+proc ::nakprim::check_group {where cell} {
+    variable patterns
+    set info [kit_device $where $cell mos transistor]
+    set device [dict get $cell device]
+    set ring [dict get $cell ring]
+    if {$ring ne [dict get $info tap]} {
+        refuse $where ring "$device needs a [dict get $info tap] ring, not $ring"
+    }
+    set pattern [dict get $cell pattern]
+    if {$pattern ni $patterns} {
+        refuse $where pattern "unknown pattern '$pattern'"
+    }
+    set dummies [dict get $cell dummies]
+    if {![string is integer -strict $dummies] || $dummies < 1} {
+        refuse $where dummies "a matched group needs at least 1 dummy at each row end, not '$dummies'"
+    }
+    return $info
 }
 
 proc ::nakprim::check_device {where part device info} {

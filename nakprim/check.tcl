@@ -241,7 +241,62 @@ proc ::nakprim::check_layout {path} {
             lappend findings "$cell: $where has no dummy finger at its right end"
         }
     }
+    # Common centroids and arrays
+    lappend findings {*}[centroid_findings $layout $cell]
+    lappend findings {*}[array_findings $layout $cell]
     dict create findings $findings rings [llength $rings] rows [llength $rows]
+}
+
+# Centroid of each device's parts inside a centroid marker, weighted by area
+proc ::nakprim::centroids {layout marker} {
+    set sums [dict create]
+    foreach label [dict get $layout labels] {
+        lassign $label type x1 y1 x2 y2 text
+        if {$type ne "comment" || ![regexp {^nakprim_part:([^:]+)} $text - device]} {
+            continue
+        }
+        if {![inside [list $x1 $y1 $x2 $y2] $marker]} {
+            continue
+        }
+        set area [expr {double($x2 - $x1) * ($y2 - $y1)}]
+        if {![dict exists $sums $device]} {
+            dict set sums $device {0.0 0.0 0.0}
+        }
+        lassign [dict get $sums $device] a sx sy
+        dict set sums $device [list [expr {$a + $area}] \
+            [expr {$sx + $area * ($x1 + $x2) / 2.0}] [expr {$sy + $area * ($y1 + $y2) / 2.0}]]
+    }
+    set centres [dict map {device sum} $sums {
+        lassign $sum a sx sy
+        list [expr {$sx / $a}] [expr {$sy / $a}]
+    }]
+    lsort -stride 2 -index 0 $centres
+}
+
+# Every device under a centroid marker must share one centre within a grid unit.
+proc ::nakprim::centroid_findings {layout cell} {
+    set unit [dict get $layout unit_um]
+    set grid [expr {[dict get $::nakprim::kit::rules grid] / $unit}]
+    set findings {}
+    foreach marker [markers $layout nakprim_centroid] {
+        set centres [centroids $layout $marker]
+        if {[dict size $centres] < 2} {
+            lappend findings "$cell: the centroid marker at [place $layout {*}[lrange $marker 0 1]] holds [dict size $centres] device, not two or more"
+            continue
+        }
+        set names [dict keys $centres]
+        lassign [dict get $centres [lindex $names 0]] x0 y0
+        foreach name [lrange $names 1 end] {
+            lassign [dict get $centres $name] x y
+            set dx [expr {($x - $x0) * $unit}]
+            set dy [expr {($y - $y0) * $unit}]
+            if {abs($x - $x0) > $grid + 1e-9 || abs($y - $y0) > $grid + 1e-9} {
+                lappend findings [format "%s: the centroids of %s and %s differ by (%.3f, %.3f) um, more than one grid unit" \
+                    $cell [lindex $names 0] $name $dx $dy]
+            }
+        }
+    }
+    return $findings
 }
 
 proc ::nakprim::check_size {path} {

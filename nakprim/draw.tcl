@@ -47,3 +47,7 @@ proc ::nakprim::draw_cell {cell build} {
     gds write [file join .. gds $name.gds]
     cd $here
 }
+
+proc ::nakprim::shapes {cell} {
+    [dict get $cell primitive]_shapes $cell
+}

@@ -55,14 +55,23 @@ proc ::nakprim::row_reach {info} {
 
 # Device row
 #
-# The row is one diffusion strip crossed by fingers at a fixed pitch. Regions
-# at the row ends and between dummies are on the source net, so that every
-# dummy has gate, source and drain on one net. Sources strap above the row
-# and drains below it, with the gate bus and its pin below as well.
-proc ::nakprim::row {x0 y0 w l fingers dummies info} {
+# A row is one diffusion strip crossed by fingers at a fixed pitch. Fingers
+# come in units of two that share a drain, so every region between units and
+# at the row ends is on the source net, and every dummy has gate, source and
+# drain on one net. Sources strap above the row. The drains of the row's first
+# device strap below it on metal1, and each further device gets a metal2 strap
+# across the row, reached through a via on its drain columns. Gates are
+# contacted below the row, one contact level for each gate net.
+#
+# units lists the device of each unit. plan holds, for each device, its gate
+# level, its gate column (the pin's place left of the row, shared by every
+# row that carries the same gate net) and its drain strap (0 for metal1
+# below, k for the k-th metal2 strap).
+proc ::nakprim::row {x0 y0 w l units dummies info plan} {
     set licon [rule licon.1]
     set region [expr {2 * [rule licon.11] + $licon}]
     set pitch [expr {$l + $region}]
+    set fingers [expr {2 * [llength $units]}]
     set gates [expr {$fingers + 2 * $dummies}]
     set x_end [expr {$x0 + $gates * $pitch + $region}]
     set top [expr {$y0 + $w}]
@@ -72,43 +81,62 @@ proc ::nakprim::row {x0 y0 w l fingers dummies info} {
 
     set li_over [rule li.5]
     set m1_over [rule m1.4]
-    set m1_end [rule m1.5]
     set pad_half [half [expr {max($l, $licon + 2 * [rule licon.8])}]]
     set l_half [half $l]
     set reach [row_reach $info]
-    set contact_pitch [rule row.contact_pitch]
     set contact_space [rule [dict get $info contact_space]]
+    set levels [expr {[lindex [lsort -integer [dict values [dict get $plan level]]] end] + 1}]
+    set straps [lindex [lsort -integer [dict values [dict get $plan strap]]] end]
     set shapes {}
+
+    # Contact places along a column, and the gaps that hold the metal2 vias
+    set offsets [column_contacts $w $straps]
+    set via_y {}
+    for {set k 0} {$k < $straps} {incr k} {
+        set low [expr {$y0 + [rule licon.5c] + [lindex $offsets $k] + $licon}]
+        set high [expr {$y0 + [rule licon.5c] + [lindex $offsets $k+1]}]
+        lappend via_y [expr {$low + [half [expr {$high - $low - [rule via.area]}]]}]
+    }
 
     # Diffusion and fingers
     lappend shapes [list paint $diff $x0 $y0 $x_end $top]
+    set finger_places {}
     for {set j 0} {$j < $gates} {incr j} {
         set xg [expr {$x0 + $j * $pitch + $region}]
-        if {$j < $dummies || $j >= $dummies + $fingers} {
+        set f [expr {$j - $dummies}]
+        if {$f < 0 || $f >= $fingers} {
             lappend shapes [list paint poly $xg [expr {$y0 - [rule poly.8]}] [expr {$xg + $l}] [expr {$top + $reach}]]
         } else {
-            lappend shapes [list paint poly $xg [expr {$y0 - $reach}] [expr {$xg + $l}] [expr {$top + [rule poly.8]}]]
+            set device [lindex $units [expr {$f / 2}]]
+            set level [dict get $plan level $device]
+            set bottom [expr {$y0 - $contact_space - $licon - $level * [rule gate.level_pitch] - [rule licon.8a]}]
+            lappend shapes [list paint poly $xg $bottom [expr {$xg + $l}] [expr {$top + [rule poly.8]}]]
+            lappend finger_places [list $device $xg $level]
+            lappend shapes [list label "nakprim_part:$device" comment $xg $y0 [expr {$xg + $l}] $top 0]
         }
         lappend shapes [list paint $gate_type $xg $y0 [expr {$xg + $l}] $top]
     }
 
     # Source and drain columns
-    set columns {s {} d {}}
+    set columns [dict create s {}]
     for {set i 0} {$i <= $gates} {incr i} {
         set k [expr {$i - $dummies}]
-        set net [expr {($k > 0 && $k < $fingers && $k % 2) ? "d" : "s"}]
+        set net s
+        if {$k > 0 && $k < $fingers && $k % 2} {
+            set net [lindex $units [expr {($k - 1) / 2}]]
+        }
         set cx [expr {$x0 + $i * $pitch + [rule licon.11]}]
         set li_top [expr {$top - [rule licon.5c] + $li_over}]
         if {$i <= $dummies || $i >= $dummies + $fingers} {
             set li_top [expr {$top + $reach}]
         }
         lappend shapes [list paint locali $cx [expr {$y0 + [rule licon.5c] - $li_over}] [expr {$cx + $licon}] $li_top]
-        foreach offset [spread [expr {$w - 2 * [rule licon.5c]}] $licon $contact_pitch] {
+        foreach offset $offsets {
             set cy [expr {$y0 + [rule licon.5c] + $offset}]
             lappend shapes [list paint $contact $cx $cy [expr {$cx + $licon}] [expr {$cy + $licon}]]
             lappend shapes [list paint viali $cx $cy [expr {$cx + $licon}] [expr {$cy + $licon}]]
         }
-        dict lappend columns $net [list [expr {$cx - $m1_over}] [expr {$cx + $licon + $m1_over}]]
+        dict lappend columns $net $cx
     }
 
     # Dummy gate ties
@@ -128,56 +156,141 @@ proc ::nakprim::row {x0 y0 w l fingers dummies info} {
         }
     }
 
-    # Gate bus and pin
-    set first_gate [expr {$x0 + $dummies * $pitch + $region}]
-    set last_gate [expr {$first_gate + ($fingers - 1) * $pitch + $l}]
-    set contact_y2 [expr {$y0 - $contact_space}]
-    set contact_y1 [expr {$contact_y2 - $licon}]
-    set bus_x1 [expr {$first_gate + $l_half - $pad_half}]
-    set bus_x2 [expr {$last_gate - $l_half + $pad_half}]
-    lappend shapes [list paint poly $bus_x1 [expr {$y0 - $reach}] $bus_x2 [expr {$contact_y2 + [rule licon.8a]}]]
-    for {set j 0} {$j < $fingers} {incr j} {
-        set cx [expr {$first_gate + $j * $pitch + $l_half - $licon / 2}]
-        lappend shapes [list paint pc $cx $contact_y1 [expr {$cx + $licon}] $contact_y2]
+    # Gate contacts, one level for each gate net
+    set pins [dict create gate {} drain {}]
+    for {set level 0} {$level < $levels} {incr level} {
+        set y2 [expr {$y0 - $contact_space - $level * [rule gate.level_pitch]}]
+        set y1 [expr {$y2 - $licon}]
+        set run {}
+        set runs {}
+        set previous -1
+        set owner ""
+        foreach place $finger_places {
+            lassign $place device xg finger_level
+            if {$finger_level != $level} {
+                continue
+            }
+            set owner $device
+            set cx [expr {$xg + $l_half - $licon / 2}]
+            lappend shapes [list paint pc $cx $y1 [expr {$cx + $licon}] $y2]
+            set index [expr {($xg - $x0 - $region) / $pitch}]
+            if {$index != $previous + 1 && [llength $run]} {
+                lappend runs $run
+                set run {}
+            }
+            lappend run $xg
+            set previous $index
+        }
+        lappend runs $run
+        foreach run $runs {
+            set bar_x1 [expr {[lindex $run 0] + $l_half - $pad_half}]
+            set bar_x2 [expr {[lindex $run end] + $l_half + $pad_half}]
+            lappend shapes [list paint poly $bar_x1 [expr {$y1 - [rule licon.8a]}] $bar_x2 [expr {$y2 + [rule licon.8a]}]]
+        }
+        set last [expr {[lindex $runs end end] + $l_half + $licon / 2 + $li_over}]
+        set column [dict get $plan column $owner]
+        set pin [gate_pin $x0 $column $y1 $y2]
+        lappend shapes [list paint locali [dict get $pin x] $y1 $last $y2] {*}[dict get $pin shapes]
+        foreach device [dict keys [dict get $plan level]] {
+            if {[dict get $plan level $device] == $level} {
+                dict set pins gate $device [dict get $pin pad]
+            }
+        }
     }
-    set pin_x2 [expr {$x0 - [rule li.3] - $m1_end - $licon}]
-    set pin_x1 [expr {$pin_x2 - $licon}]
-    set bus_li_x2 [expr {$last_gate - $l_half + $licon / 2 + $li_over}]
-    lappend shapes [list paint locali $pin_x1 $contact_y1 $bus_li_x2 $contact_y2]
-    lappend shapes [list paint viali $pin_x1 $contact_y1 $pin_x2 $contact_y2]
-    set gate_pin [list [expr {$pin_x1 - $m1_end}] [expr {$contact_y1 - $m1_over}] [expr {$pin_x2 + $m1_end}] [expr {$contact_y2 + $m1_over}]]
-    lappend shapes [list paint metal1 {*}$gate_pin]
 
-    # Straps
+    # Straps, each across the whole row
     set strap [expr {$licon + 2 * [rule licon.5c]}]
     set gap [rule m1.2]
-    set pins [dict create g $gate_pin]
-    foreach net {s d} {
-        set cols [dict get $columns $net]
-        set sx1 [lindex $cols 0 0]
-        set sx2 [lindex $cols end 1]
-        if {$net eq "s"} {
-            set sy1 [expr {$top + $gap}]
-            set sy2 [expr {$sy1 + $strap}]
-            set cy1 $y0
-            set cy2 $sy2
-        } else {
-            set sy2 [expr {$y0 - $gap}]
-            set sy1 [expr {$sy2 - $strap}]
-            set cy1 $sy1
-            set cy2 $top
+    set source_columns [dict get $columns s]
+    set sx1 [expr {[lindex $source_columns 0] - $m1_over}]
+    set sx2 [expr {[lindex $source_columns end] + $licon + $m1_over}]
+    set sy1 [expr {$top + $gap}]
+    foreach cx $source_columns {
+        lappend shapes [list paint metal1 [expr {$cx - $m1_over}] $y0 [expr {$cx + $licon + $m1_over}] [expr {$sy1 + $strap}]]
+    }
+    lappend shapes [list paint metal1 $sx1 $sy1 $sx2 [expr {$sy1 + $strap}]]
+    dict set pins source [list $sx1 $sy1 $sx2 [expr {$sy1 + $strap}]]
+
+    dict for {device number} [dict get $plan strap] {
+        set cxs [dict get $columns $device]
+        if {$number == 0} {
+            set dy2 [expr {$y0 - $gap}]
+            set dy1 [expr {$dy2 - $strap}]
+            foreach cx $cxs {
+                lappend shapes [list paint metal1 [expr {$cx - $m1_over}] $dy1 [expr {$cx + $licon + $m1_over}] $top]
+            }
+            lappend shapes [list paint metal1 $sx1 $dy1 $sx2 $dy2]
+            dict set pins drain $device [list metal1 $sx1 $dy1 $sx2 $dy2]
+            continue
         }
-        foreach col $cols {
-            lappend shapes [list paint metal1 [lindex $col 0] $cy1 [lindex $col 1] $cy2]
+        set vy1 [lindex $via_y $number-1]
+        set vy2 [expr {$vy1 + [rule via.area]}]
+        set inset [half [expr {[rule via.area] - $licon}]]
+        foreach cx $cxs {
+            lappend shapes [list paint metal1 [expr {$cx - $m1_over}] $y0 [expr {$cx + $licon + $m1_over}] $top]
+            lappend shapes [list paint metal1 [expr {$cx - $inset}] [expr {$vy1 - [rule via.surround]}] \
+                [expr {$cx - $inset + [rule via.area]}] [expr {$vy2 + [rule via.surround]}]]
+            lappend shapes [list paint via1 [expr {$cx - $inset}] $vy1 [expr {$cx - $inset + [rule via.area]}] $vy2]
         }
-        lappend shapes [list paint metal1 $sx1 $sy1 $sx2 $sy2]
-        dict set pins $net [list $sx1 $sy1 $sx2 $sy2]
+        set dx1 [expr {min($sx1, [lindex $cxs 0] - $inset - [rule via.surround])}]
+        set dx2 [expr {max($sx2, [lindex $cxs end] - $inset + [rule via.area] + [rule via.surround])}]
+        lappend shapes [list paint metal2 $dx1 $vy1 $dx2 $vy2]
+        dict set pins drain $device [list metal2 $dx1 $vy1 $dx2 $vy2]
     }
 
     # Active fingers marker
+    set first_gate [expr {$x0 + $dummies * $pitch + $region}]
+    set last_gate [expr {$first_gate + ($fingers - 1) * $pitch + $l}]
     lappend shapes [list label nakprim_row comment $first_gate $y0 $last_gate $top 0]
 
-    dict create shapes $shapes pins $pins reach_below $reach reach_above $reach
+    set below [expr {$contact_space + $licon + [rule licon.8a] + ($levels - 1) * [rule gate.level_pitch]}]
+    dict create shapes $shapes pins $pins reach_below $below reach_above $reach \
+        x_end $x_end top $top
+}
+
+# Contacts along a column of a row of width w, with a gap for each metal2
+# strap's via. Columns get few contacts, since every built file must stay
+# under 50 KB and the currents are a few hundred nA.
+proc ::nakprim::column_contacts {w straps} {
+    set licon [rule licon.1]
+    set length [expr {$w - 2 * [rule licon.5c]}]
+    set offsets [spread $length $licon [rule row.contact_pitch]]
+    if {[llength $offsets] > $straps} {
+        return $offsets
+    }
+    if {$straps > [strap_room $w]} {
+        error "nakprim: a row of width [expr {$w / 1000.0}] um has room for [strap_room $w] metal2 drain straps, not $straps"
+    }
+    set offsets {}
+    for {set k 0} {$k <= $straps} {incr k} {
+        lappend offsets [expr {(($length - $licon) * $k / $straps / 5) * 5}]
+    }
+    return $offsets
+}
+
+# Metal2 drain straps that a row of width w can hold
+proc ::nakprim::strap_room {w} {
+    set licon [rule licon.1]
+    set length [expr {$w - 2 * [rule licon.5c]}]
+    expr {($length - $licon) / ($licon + [rule via.area] + 2 * [rule via.clearance])}
+}
+
+# A gate pin left of a row: a local interconnect contact and, below it, a
+# via to the metal2 column of its gate net
+proc ::nakprim::gate_pin {x0 column y1 y2} {
+    set licon [rule licon.1]
+    set px1 [expr {$x0 - [rule li.3] - [rule m1.5] - 2 * $licon - $column * [rule gate.column_pitch]}]
+    set inset [half [expr {[rule via.area] - $licon}]]
+    set vy2 [expr {$y1 - [rule via.surround]}]
+    set vy1 [expr {$vy2 - [rule via.area]}]
+    set via [list [expr {$px1 - $inset}] $vy1 [expr {$px1 - $inset + [rule via.area]}] $vy2]
+    set pad [list [expr {$px1 - [rule m1.5]}] [expr {$vy1 - [rule via.surround]}] \
+        [expr {$px1 + $licon + [rule m1.5]}] [expr {$y2 + [rule m1.4]}]]
+    set shapes [list \
+        [list paint viali $px1 $y1 [expr {$px1 + $licon}] $y2] \
+        [list paint metal1 {*}$pad] \
+        [list paint via1 {*}$via]]
+    dict create shapes $shapes pad $pad via $via x $px1
 }
 
 # Guard ring
@@ -251,61 +364,3 @@ proc ::nakprim::ring {inner tap_type label} {
     return $shapes
 }
 
-# Primitives
-proc ::nakprim::guard_ring_shapes {cell} {
-    set tap [dict get $::nakprim::kit::taps [dict get $cell ring]]
-    set inner [list 0 0 [nm [dict get $cell width]] [nm [dict get $cell height]]]
-    ring $inner [dict get $cell ring] [dict get $tap net]
-}
-
-# Composite pair: the upper device's row at the bottom, the lower device's row
-# above it, so that the upper source strap and the lower drain strap face each
-# other and merge into the internal node X.
-proc ::nakprim::composite_pair_shapes {cell} {
-    set info [dict get $::nakprim::kit::devices [dict get $cell device]]
-    set dummies [dict get $cell dummies]
-    set rows {}
-    set y 0
-    foreach part {upper lower} {
-        set device [dict get $cell $part]
-        set w [nm [dict get $device w]]
-        set fingers [expr {[dict get $device fingers] * [dict get $device m]}]
-        set row [row 0 $y $w [nm [dict get $device l]] $fingers $dummies $info]
-        dict set rows $part $row
-        set y [expr {$y + $w + [dict get $row reach_above] + [rule poly.2] + [dict get $row reach_below]}]
-    }
-    set upper [dict get $rows upper]
-    set lower [dict get $rows lower]
-    set shapes [concat [dict get $upper shapes] [dict get $lower shapes]]
-
-    # Internal node
-    lassign [dict get $upper pins s] ax1 ay1 ax2 ay2
-    lassign [dict get $lower pins d] bx1 by1 bx2 by2
-    lappend shapes [list paint metal1 [expr {min($ax1, $bx1)}] $ay1 [expr {max($ax2, $bx2)}] $by2]
-    set internal [list [expr {min($ax1, $bx1)}] $ay1 [expr {max($ax2, $bx2)}] $by2]
-
-    # Gates joined
-    lassign [dict get $upper pins g] gx1 gy1 gx2 gy2
-    lassign [dict get $lower pins g] hx1 hy1 hx2 hy2
-    lappend shapes [list paint metal1 $gx1 $gy1 $gx2 $hy2]
-
-    # Ports
-    set nets_upper [dict get $cell upper nets]
-    set nets_lower [dict get $cell lower nets]
-    lappend shapes [list label [dict get $nets_upper d] metal1 {*}[dict get $upper pins d] 1]
-    lappend shapes [list label [dict get $nets_lower g] metal1 $gx1 $gy1 $gx2 $hy2 1]
-    lappend shapes [list label [dict get $nets_lower d] metal1 {*}$internal 1]
-    lappend shapes [list label [dict get $nets_lower s] metal1 {*}[dict get $lower pins s] 1]
-
-    # Ring around everything drawn
-    set clearance [rule ring.clearance]
-    lassign [bbox $shapes] x1 y1 x2 y2
-    set inner [list [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] [expr {$x2 + $clearance}] [expr {$y2 + $clearance}]]
-    set tap [dict get $::nakprim::kit::taps [dict get $cell ring]]
-    set ring_shapes [ring $inner [dict get $cell ring] [dict get $tap net]]
-    concat $ring_shapes $shapes
-}
-
-proc ::nakprim::shapes {cell} {
-    [dict get $cell primitive]_shapes $cell
-}

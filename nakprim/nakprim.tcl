@@ -35,7 +35,7 @@ proc ::nakprim::use_kit {name} {
     set kit_name $name
 }
 
-foreach part {cell geometry draw netlist check} {
+foreach part {cell geometry group draw netlist check guard_ring composite_pair current_mirror centroid_pair mim_array} {
     source [file join $::nakprim::home $part.tcl]
 }
 unset part

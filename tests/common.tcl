@@ -71,3 +71,26 @@ proc write_mag {path sections labels} {
 }
 
 testConstraint magic [expr {[auto_execok magic] ne "" && [info exists env(PDK_ROOT)]}]
+
+proc base_mirror {} {
+    dict create primitive current_mirror kit sky130 device nfet_01v8_lvt \
+        pattern common_centroid dummies 1 ring ptap diode MA devices {
+            MA {lower {w 4 l 4 fingers 4 m 1 nets {d XIN g IN s VSS}}
+                upper {w 4 l 1 fingers 8 m 1 nets {d IN g IN s XIN}}}
+            MB {lower {w 4 l 4 fingers 4 m 1 nets {d XOUT g IN s VSS}}
+                upper {w 4 l 1 fingers 8 m 1 nets {d OUT g IN s XOUT}}}
+        }
+}
+
+proc base_pair {} {
+    dict create primitive centroid_pair kit sky130 device nfet_01v8_lvt \
+        pattern common_centroid dummies 1 ring ptap devices {
+            MA {w 5 l 2 fingers 4 m 1 nets {d DA g GA s S}}
+            MB {w 5 l 2 fingers 4 m 1 nets {d DB g GB s S}}
+        }
+}
+
+# A finite number, since string is double takes nan and inf
+proc is_number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}

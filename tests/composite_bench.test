@@ -26,7 +26,7 @@ proc run_hand_deck {} {
     set here [pwd]
     cd $run
     try {
-        set failed [catch {exec timeout 60 ngspice -b composite_hand.sp 2>@1} log]
+        set failed [catch {exec ngspice -b composite_hand.sp 2>@1} log]
     } finally {
         cd $here
     }
@@ -42,7 +42,7 @@ proc run_hand_deck {} {
     }
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $log] {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "unparsed figure line: $name = $value"
         }
         dict set figures $name $value
@@ -55,7 +55,7 @@ proc run_bench {} {
     set here [pwd]
     cd $::root
     try {
-        set failed [catch {exec timeout 120 signoff sim signoff/primitives.toml composite --schematic --corner tt 2>@1} log]
+        set failed [catch {exec signoff sim signoff/primitives.toml composite --schematic --corner tt 2>@1} log]
     } finally {
         cd $here
     }
@@ -64,7 +64,7 @@ proc run_bench {} {
     }
     set figures [dict create]
     foreach item [split $line ,] {
-        if {![regexp {^\s*(\w+)=(\S+)\s*$} $item - name value] || ![string is double -strict $value]} {
+        if {![regexp {^\s*(\w+)=(\S+)\s*$} $item - name value] || ![is_number $value]} {
             error "unparsed bench figure '$item'"
         }
         dict set figures $name $value

@@ -47,11 +47,23 @@ namespace eval ::nakprim::kit {
     dict set rules m1.4          0.03   ;# metal1 enclosure of mcon
     dict set rules m1.5          0.06   ;# metal1 enclosure of mcon, two adjacent sides
 
+    # Via between metal1 and metal2, as Magic draws it
+    dict set rules via.area      0.26   ;# via1 contact area, the cut and its enclosure
+    dict set rules via.surround  0.03   ;# metal overlap of via1 in one direction
+    dict set rules via.clearance 0.05   ;# via1 to a diffusion contact's mcon, library choice
+    dict set rules m2.1          0.14   ;# metal2 width
+    dict set rules m2.2          0.14   ;# metal2 spacing
+
     # Library choices, not kit rules
     dict set rules ring.clearance      0.40  ;# ring inner edge to any drawn shape
-    dict set rules ring.contact_pitch  1.00  ;# tap contact pitch along the ring
-    dict set rules row.contact_pitch   1.00  ;# diffusion contact pitch along a finger
-    dict set rules row.spacing         0.25  ;# extra room between stacked rows
+    dict set rules ring.contact_pitch  6.00  ;# tap contact pitch along the ring
+    dict set rules row.contact_pitch   6.00  ;# diffusion contact pitch along a finger
+    dict set rules gate.level_pitch    0.54  ;# gate contact levels below a row, pad to pad at poly spacing
+    dict set rules gate.column_pitch   0.50  ;# gate pin columns left of the rows
+    dict set rules via.step            0.10  ;# search step for a metal2 stub's place
+    dict set rules rail.width          0.32  ;# metal1 rail under the rows, a via and its overlap
+    dict set rules row.gap             0.30  ;# room between rows side by side, beyond their gate pins
+    dict set rules ring.tie            0.15  ;# half width of a source strap's tie to the ring
 
     # Devices
     dict set devices nfet_01v8_lvt {
@@ -62,6 +74,28 @@ namespace eval ::nakprim::kit {
         model sky130_fd_pr__pfet_01v8_lvt kind mos w_min 0.42 l_min 0.35
         gate pfetlvt diff pdiff contact pdc well nwell tap ntap contact_space licon.9+psdm.5a
     }
+
+    # MiM capacitor. The unit limits are those of the kit's Magic device
+    # generator (lmin, wmin, lmax, wmax), since the model has no bins and
+    # capm.1 (1 um) is only the drawing rule. Magic draws a via3 or mimcc
+    # cut with via3.4 of metal around it, as one contact area.
+    dict set devices cap_mim_m3_1 {
+        model sky130_fd_pr__cap_mim_m3_1 kind mim w_min 2.0 l_min 2.0 w_max 30.0 l_max 30.0
+        strip_cuts 4
+    }
+    dict set rules capm.2a       0.84   ;# MiM cap spacing
+    dict set rules capm.3        0.14   ;# metal3 enclosure of MiM cap
+    dict set rules capm.4        0.14   ;# MiM cap enclosure of via3
+    dict set rules capm.5        0.14   ;# MiM cap spacing to via3
+    dict set rules via3.1        0.20   ;# via3 size
+    dict set rules via3.2        0.20   ;# via3 spacing
+    dict set rules via3.4        0.06   ;# metal3 enclosure of via3
+    dict set rules via3.5        0.09   ;# metal3 enclosure of via3, two adjacent sides
+    dict set rules m4.1          0.30   ;# metal4 width
+    dict set rules m4.2          0.30   ;# metal4 spacing
+    dict set rules m4.3          0.065  ;# metal4 enclosure of via3
+    dict set rules mim.gap       1.30   ;# top plate spacing, library choice: two tracks at m4.2, over capm.2a
+    dict set rules mim.track     0.40   ;# metal4 track width, library choice over m4.1
 
     # Layers as Magic saves them, for the ring and dummy check
     variable lambda_um 0.01

@@ -1,0 +1,18 @@
+# NMOS bias of nakprim_opamp, the reference diode MB0 at IBIAS and its copy MB1
+primitive current_mirror
+kit sky130
+device nfet_01v8_lvt
+pattern interdigitated
+dummies 1
+ring ptap
+diode MB0
+devices {
+    MB0 {
+        lower {w 4 l 4 fingers 2 m 1 nets {d XB0 g IBIAS s VSS}}
+        upper {w 4 l 1 fingers 4 m 1 nets {d IBIAS g IBIAS s XB0}}
+    }
+    MB1 {
+        lower {w 4 l 4 fingers 2 m 1 nets {d XB1 g IBIAS s VSS}}
+        upper {w 4 l 1 fingers 4 m 1 nets {d VBP g IBIAS s XB1}}
+    }
+}

@@ -9,32 +9,63 @@ Every primitive instance is a Tcl dict in a file of its own under `cells/`. The 
 | primitive | contents | sample cells |
 |---|---|---|
 | `guard_ring` | a closed tap ring of given inner size, ptap tied to VSS or ntap in an n-well tied to VDD | `ring_ptap`, `ring_ntap` |
-| `composite_pair` | the lower and upper device of a composite cascode, gates joined, the internal node X on metal1, rows with dummies inside a guard ring | `composite_nfet`, `composite_pfet` |
+| `composite_pair` | the lower and upper device of one composite cascode, gates joined, the internal node brought out, optionally diode-connected | `composite_nfet`, `composite_pfet` |
+| `current_mirror` | a diode device and one or more outputs sharing gate and source, plain or composite, interdigitated or common-centroid; without a diode, a bank of outputs biased from elsewhere | `mirror_nfet` |
+| `centroid_pair` | two matched devices, plain or composite, in common-centroid order | `centroid_nfet` |
+| `mim_array` | unit cap_mim_m3_1 capacitors split between one or more capacitors in common-centroid order, with a ring of dummy units | `mim_pair` |
 
-A composite pair has the ports `D G X S` and the ring's net (`VSS` or `VDD`), in that order. The current mirror, the common-centroid pair and the MiM array are not built yet.
+Every transistor primitive has its rows inside a guard ring, with dummies at both ends of every row. Each op-amp instance has a cell of its own under `cells/`, named `opamp_*`, and `tests/opamp_cells.test` checks that their devices, sizes and nets add up to the hand-written netlist of the op-amp.
 
 ### Cell dicts
 
 | key | values |
 |---|---|
-| `primitive` | `guard_ring` or `composite_pair` |
+| `primitive` | `guard_ring`, `composite_pair`, `current_mirror`, `centroid_pair` or `mim_array` |
 | `kit` | `sky130` |
-| `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` |
-| `pattern` | `interdigitated` (a composite pair has one device a row) |
+| `device` | `nfet_01v8_lvt`, `pfet_01v8_lvt` or `cap_mim_m3_1` |
+| `pattern` | `interdigitated` or `common_centroid` |
 | `dummies` | dummy fingers at each row end, at least 1 |
 | `ring` | `ptap` around NMOS, `ntap` around PMOS |
-| `lower`, `upper` | a dict of `w`, `l` (finger width and length in um), `fingers`, `m` and `nets` (`d`, `g`, `s`) |
+| `lower`, `upper` | a composite pair's two devices, each a dict of `w`, `l` (finger width and length in um), `fingers`, `m` and `nets` (`d`, `g`, `s`) |
+| `devices` | a mirror's or pair's devices by name, each such a device dict or a dict of `lower` and `upper` |
+| `diode` | the mirror's diode-connected device, or empty for a bank of outputs |
 | `width`, `height` | the inner size of a bare ring in um |
 
-A dict with a missing or unknown key, an unknown device or kit, a W or L under the device's minimum, a length off the 5 nm grid, an odd number of fingers in a row, a pattern the device count can't make, or a matched group without dummies or ring is refused. The error names the key, and nothing is drawn.
+The MiM array's own keys are given in `nakprim/mim_array.tcl`. A dict with a missing or unknown key, an unknown device or kit, a W or L under the device's minimum, a length off the 5 nm grid, an odd number of fingers in a row, a pattern the device count can't make, or a matched group without dummies or ring is refused. The error names the key, and nothing is drawn.
+
+The netlist of a transistor primitive has one instance a finger. Its ports are, device by device, the drain, the gate and the internal node of a composite, then the sources and the ring's net, each once. A composite pair therefore has the ports `D G X S` and the ring's net, and `mirror_nfet` has `IN XIN OUT XOUT VSS`.
 
 ### Drawing
 
-A device row is one diffusion strip crossed by poly fingers at a pitch of L + 0.28 um. Each row end has dummy fingers whose gates are tied through poly contacts and local interconnect to the source, which is the row's outer diffusion, so that LVS drops them as shorted devices. Sources strap on metal1 above a row, drains below it, and the gate bus runs in poly and local interconnect below the row to a metal1 pin at its left end. GDS is written with Magic's default contact output, cut by cut. Diffusion and tap contacts are therefore spread 1 to 2 um apart, which keeps every built file under 50 KB. At nanoampere currents their resistance does not matter.
+A device row is one diffusion strip crossed by poly fingers at a pitch of L + 0.28 um. Fingers come in units of two that share a drain, so every region between units and at the row ends is a source. Each row end has dummy fingers whose gates are tied through poly contacts and local interconnect to the source, so that LVS drops them as shorted devices. Sources strap on metal1 above a row. Devices that share a source share a row, in the order that the pattern gives: interdigitated spreads each device's units evenly, and common centroid mirrors an evenly spread half about the row's middle. The first device's drains strap on metal1 below the row, and every further device has a metal2 strap across the row. Each gate net has a contact level of its own below the row and a pin column left of it.
+
+The upper devices of composites, whose sources are separate internal nodes, have a row each, side by side below the shared rows. Under common centroid each is split into two halves in ABBA order. Nets on more than one row are joined by metal2 stubs down to metal1 rails under the rows, and the top row's source is tied to the ring when it is the ring's net.
+
+GDS is written with Magic's default contact output, cut by cut. Diffusion and tap contacts are therefore spread up to 6 um apart, which keeps every built file under 50 KB. At nanoampere currents their resistance does not matter.
+
+### Layout checks
+
+`make check` runs the project's own check on every built layout. It fails on a guard ring that is open, a row without a dummy at either end, devices under a common-centroid marker whose centroids differ by more than one 5 nm grid unit, a MiM array whose ring of dummy units has a gap, and a built file over 50 KB.
 
 ## Op-amp
 
-`nakprim_opamp` is the two-stage op-amp of the plan: an NMOS composite input pair folded into PMOS composite fold sources and PMOS cascodes, an NMOS composite mirror that gives the first-stage output N1, and a composite output stage of 600 nA. CC1 returns from OUT to the fold node XB and CC2 to the internal node XM of the mirror's output device. The bias reference takes 100 nA at IBIAS, and every branch is a copy of it. So far the op-amp exists as a schematic, `blocks/opamp/nakprim_opamp.spice`, and its layout is not drawn yet.
+`nakprim_opamp` is the two-stage op-amp of the plan: an NMOS composite input pair folded into PMOS composite fold sources and PMOS cascodes, an NMOS composite mirror that gives the first-stage output N1, and a composite output stage of 600 nA. CC1 returns from OUT to the fold node XB and CC2 to the internal node XM of the mirror's output device. The bias reference takes 100 nA at IBIAS, and every branch is a copy of it. The schematic is `blocks/opamp/nakprim_opamp.spice`. Its primitive cells are drawn and pass DRC, LVS and extraction one by one, and the op-amp's own layout, which places and routes them, is not drawn yet.
+
+| cell | primitive | devices | area (um2) |
+|---|---|---|---|
+| `opamp_bias_n` | current mirror, interdigitated | MB0 (diode at IBIAS), MB1 | 373 |
+| `opamp_bias_p` | composite pair, diode | MB2 at VBP | 1172 |
+| `opamp_bias_cascode` | composite pair, diode | MB4 at VBPC | 1523 |
+| `opamp_tail` | current mirror, outputs only | MT, MB3 | 283 |
+| `opamp_input_pair` | centroid pair | M1, M2 | 782 |
+| `opamp_fold_sources` | centroid pair | M3, M4 | 3521 |
+| `opamp_cascodes` | centroid pair | M5, M6 | 992 |
+| `opamp_mirror` | current mirror, interdigitated | M7 (diode at MD), M8 | 1521 |
+| `opamp_output_driver` | composite pair | M9 | 132 |
+| `opamp_output_load` | composite pair | M10 | 4821 |
+| `opamp_compensation` | MiM array, 3 x 5 with a ring of dummies | CC1 (2 units), CC2 (9 units) | 4632 |
+
+The areas are those that `signoff run signoff/primitives.toml` reports. MB3 and the upper device of MB4 are drawn as two fingers of half the schematic's width, which LVS merges, so that both row ends are sources. The mirror's lower devices have one unit of two fingers each, which can't be made common-centroid, so the mirror is interdigitated.
 
 | port | meaning |
 |---|---|
@@ -77,26 +108,36 @@ The project needs Magic, netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib an
 
 The last line of `signoff run` gives the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `.ci/run` prints.
 
-Other targets are `make layout`, `make netlists`, `make check` (the ring and dummy check and the 50 KB limit on every built file), `make pictures` (a PNG of each cell in `build/pictures`), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
+Other targets are `make layout`, `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every built file), `make pictures` (a PNG of each cell in `build/pictures`), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
 
 ## Sign-off
 
-`signoff/primitives.toml` lists the sample cells and includes the locked specification `signoff/primitives.limits.toml`. The rows `composite_n_gain` and `composite_p_gain` are measured on the extracted composite samples by `benches/composite.sp`, which finds the gate voltage for the row's current with 0.3 V across the composite and reads g_m and g_ds from two AC runs at 1 Hz. The files under `signoff/` that end in `.limits.toml` are copies of the locked specification and are never edited here.
+`signoff/primitives.toml` lists every sample cell and every op-amp cell, and includes the locked specification `signoff/primitives.limits.toml`. Each cell is judged alone in DRC, LVS, extraction and LEF. The files under `signoff/` that end in `.limits.toml` are copies of the locked specification and are never edited here. Four benches measure the specification's rows on the extracted samples.
 
-The worst values below come from `signoff run signoff/primitives.toml` on the extracted samples at the three primitive corners.
+| bench | sample | what it does |
+|---|---|---|
+| `benches/composite.sp` | `composite_nfet`, `composite_pfet` | finds the gate voltage for the row's current with 0.3 V across the composite and reads g_m and g_ds from two AC runs at 1 Hz |
+| `benches/mirror.sp` | `mirror_nfet` | feeds 100 nA into IN from the supply, holds OUT at 0.3 V and prints the magnitude of I_out/I_in - 1 |
+| `benches/pair_mc.sp` | `centroid_nfet` | feeds 100 nA into each diode-connected device and prints V(GA) - V(GB), which signoff runs over 40 fixed-seed mismatch samples |
+
+The worst values below come from `signoff run signoff/primitives.toml` on the extracted samples at the three primitive corners, which ended SIGNOFF OPEN with only the two bare-ring LVS items open.
 
 | row | limit | worst value | corner |
 |---|---|---|---|
 | `composite_n_gain` | at least 50 dB | 57.0 dB | ss_cold |
 | `composite_p_gain` | at least 50 dB | 52.4 dB | ff_hot |
+| `mirror_ratio` | at most 2 % | 0.62 % | ss_cold |
+| `pair_offset_sigma` | at most 2 mV | 1.11 mV sigma | tt, 40 samples |
 
-The bare ring samples can't pass signoff's LVS, which refuses a cell with no device. That item stays open with a reason that starts with 'tool:', and DRC and `make check` stand in for it.
+The tests compare each bench with a second figure at one point. `tests/mirror_bench.test` predicts the mirror's error from the output conductance of the output composite, swept apart, times the step from the diode voltage to 0.3 V, sign included, and requires agreement within 5 % at each corner. `tests/pair_bench.test` compares each of six samples with the offset worked out from the fingers' own threshold draws, and the sigma of 200 copies with sqrt(2) times the kit's coefficient of 5.456 mV um over the square root of 40 um2, which is 1.22 mV, within 20 %.
+
+The bare ring samples can't pass signoff's LVS, which refuses a cell with no device. That item stays open with a reason that starts with 'tool:', and DRC and `make check` stand in for it. The planted fault `pair_poly_spacing` cuts the finger pitch of the centroid pairs under the poly spacing rule and must fail DRC, and `ring_segment_deleted` leaves out one side of every guard ring and must fail `make check`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `nakprim/` | the Tcl package: kit file, cell dicts, geometry, painting, netlists, the ring and dummy check |
+| `nakprim/` | the Tcl package: kit file, cell dicts, the shared row and ring geometry, one file per primitive, painting, netlists, the layout checks |
 | `cells/` | one dict file per primitive instance |
 | `scripts/` | the drivers that make runs in Magic, tclsh and KLayout |
 | `blocks/opamp/` | the op-amp's hand-written netlist, sizing script, specification table and figures of merit |
