@@ -9,17 +9,9 @@ proc ::nakprim::composite_pair_check {where cell} {
     if {[dict get $cell pattern] ne "interdigitated"} {
         refuse $where pattern "a composite pair holds one device a row, which can't make [dict get $cell pattern]"
     }
-    foreach part {lower upper} {
-        check_device $where $part [dict get $cell $part] $info
-    }
+    check_composite $where "" $cell $info
     set lower [dict get $cell lower nets]
     set upper [dict get $cell upper nets]
-    if {[dict get $lower d] ne [dict get $upper s]} {
-        refuse $where nets "the lower drain and the upper source must be one internal node"
-    }
-    if {[dict get $lower g] ne [dict get $upper g]} {
-        refuse $where nets "the lower and upper gates must be joined"
-    }
 
     # A diode joins drain and gate, and the source may be the ring's net.
     set ring_net [dict get $::nakprim::kit::taps [dict get $cell ring] net]

@@ -53,6 +53,11 @@ proc ::nakprim::row_reach {info} {
     expr {[rule [dict get $info contact_space]] + [rule licon.1] + [rule licon.8a]}
 }
 
+# Extent below a row whose gates take the given number of contact levels
+proc ::nakprim::row_reach_below {info levels} {
+    expr {[rule [dict get $info contact_space]] + [rule licon.1] + [rule licon.8a] + ($levels - 1) * [rule gate.level_pitch]}
+}
+
 # Device row
 #
 # A row is one diffusion strip crossed by fingers at a fixed pitch. Fingers
@@ -243,8 +248,7 @@ proc ::nakprim::row {x0 y0 w l units dummies info plan} {
     set last_gate [expr {$first_gate + ($fingers - 1) * $pitch + $l}]
     lappend shapes [list label nakprim_row comment $first_gate $y0 $last_gate $top 0]
 
-    set below [expr {$contact_space + $licon + [rule licon.8a] + ($levels - 1) * [rule gate.level_pitch]}]
-    dict create shapes $shapes pins $pins reach_below $below reach_above $reach \
+    dict create shapes $shapes pins $pins reach_below [row_reach_below $info $levels] reach_above $reach \
         x_end $x_end top $top
 }
 
@@ -275,17 +279,22 @@ proc ::nakprim::strap_room {w} {
     expr {($length - $licon) / ($licon + [rule via.area] + 2 * [rule via.clearance])}
 }
 
+# The via of a gate pin pad sits at the pad's lower end.
+proc ::nakprim::pad_via {pad} {
+    lassign $pad x1 y1 x2 y2
+    set inset [half [expr {$x2 - $x1 - [rule via.area]}]]
+    list [expr {$x1 + $inset}] [expr {$y1 + [rule via.surround]}] \
+        [expr {$x1 + $inset + [rule via.area]}] [expr {$y1 + [rule via.surround] + [rule via.area]}]
+}
+
 # A gate pin left of a row: a local interconnect contact and, below it, a
 # via to the metal2 column of its gate net
 proc ::nakprim::gate_pin {x0 column y1 y2} {
     set licon [rule licon.1]
     set px1 [expr {$x0 - [rule li.3] - [rule m1.5] - 2 * $licon - $column * [rule gate.column_pitch]}]
-    set inset [half [expr {[rule via.area] - $licon}]]
-    set vy2 [expr {$y1 - [rule via.surround]}]
-    set vy1 [expr {$vy2 - [rule via.area]}]
-    set via [list [expr {$px1 - $inset}] $vy1 [expr {$px1 - $inset + [rule via.area]}] $vy2]
-    set pad [list [expr {$px1 - [rule m1.5]}] [expr {$vy1 - [rule via.surround]}] \
+    set pad [list [expr {$px1 - [rule m1.5]}] [expr {$y1 - [rule via.area] - 2 * [rule via.surround]}] \
         [expr {$px1 + $licon + [rule m1.5]}] [expr {$y2 + [rule m1.4]}]]
+    set via [pad_via $pad]
     set shapes [list \
         [list paint viali $px1 $y1 [expr {$px1 + $licon}] $y2] \
         [list paint metal1 {*}$pad] \

@@ -158,13 +158,12 @@ proc ::nakprim::group_ports {devices ring_net} {
     set ports {}
     set sources {}
     dict for {name device} $devices {
+        lassign [outer_nets $device] d g s
+        lappend ports $d $g
         if {[dict exists $device lower]} {
-            lappend ports [dict get $device upper nets d] [dict get $device upper nets g] [dict get $device lower nets d]
-            lappend sources [dict get $device lower nets s]
-        } else {
-            lappend ports [dict get $device nets d] [dict get $device nets g]
-            lappend sources [dict get $device nets s]
+            lappend ports [dict get $device lower nets d]
         }
+        lappend sources $s
     }
     set result {}
     foreach net [concat $ports $sources [list $ring_net]] {
@@ -205,7 +204,8 @@ proc ::nakprim::group_shapes {devices diode pattern dummies info ring} {
             dict set columns $net [dict size $columns]
         }
     }
-    set margin [expr {[rule li.3] + [rule m1.5] + 2 * [rule licon.1] + ([dict size $columns] - 1) * [rule gate.column_pitch] + [rule m1.5] + [rule row.gap]}]
+    set leftmost [gate_pin 0 [expr {[dict size $columns] - 1}] 0 0]
+    set margin [expr {[rule row.gap] - [lindex [dict get $leftmost pad] 0]}]
 
     # The line, side by side
     set shapes {}
@@ -225,7 +225,6 @@ proc ::nakprim::group_shapes {devices diode pattern dummies info ring} {
     # Stacked rows above it
     set y [expr {$index ? $line_top + [rule poly.2] : 0}]
     foreach row [dict get $rows stacked] {
-        set first [lindex $row 1 0 3]
         set levels [llength [lsort -unique [lmap part [lindex $row 1] {dict get [lindex $part 3] nets g}]]]
         if {$index} {
             set y [expr {$y + [row_reach_below $info $levels]}]
@@ -369,18 +368,6 @@ proc ::nakprim::diode_first {diode a b} {
     expr {([lindex $b 1] eq $diode) - ([lindex $a 1] eq $diode)}
 }
 
-proc ::nakprim::row_reach_below {info levels} {
-    expr {[rule [dict get $info contact_space]] + [rule licon.1] + [rule licon.8a] + ($levels - 1) * [rule gate.level_pitch]}
-}
-
-# The via of a gate pin pad sits at the pad's lower end.
-proc ::nakprim::pad_via {pad} {
-    lassign $pad x1 y1 x2 y2
-    set inset [half [expr {$x2 - $x1 - [rule via.area]}]]
-    list [expr {$x1 + $inset}] [expr {$y1 + [rule via.surround]}] \
-        [expr {$x1 + $inset + [rule via.area]}] [expr {$y1 + [rule via.surround] + [rule via.area]}]
-}
-
 # A metal2 stub from one piece down to its net's rail, placed where it
 # crosses no metal2 of another net and no other stub
 proc ::nakprim::rail_stub {piece rail foreign stubs} {
@@ -452,17 +439,9 @@ proc ::nakprim::check_devices {where devices info} {
         }
         if {[dict exists $device lower] || [dict exists $device upper]} {
             require_keys $where.devices.$name $device {lower upper}
-            foreach part {lower upper} {
-                check_device $where devices.$name.$part [dict get $device $part] $info
-            }
+            check_composite $where devices.$name. $device $info
             set lower [dict get $device lower nets]
             set upper [dict get $device upper nets]
-            if {[dict get $lower d] ne [dict get $upper s]} {
-                refuse $where devices.$name.nets "the lower drain and the upper source must be one internal node"
-            }
-            if {[dict get $lower g] ne [dict get $upper g]} {
-                refuse $where devices.$name.nets "the lower and upper gates must be joined"
-            }
             set internal [dict get $lower d]
             if {$internal in [list [dict get $upper d] [dict get $lower g] [dict get $lower s]]} {
                 refuse $where devices.$name.nets "the internal node $internal must be a net of its own"
@@ -470,6 +449,22 @@ proc ::nakprim::check_devices {where devices info} {
         } else {
             check_device $where devices.$name $device $info
         }
+    }
+}
+
+# The lower and upper parts of a composite, its internal node and gate
+# joined. Keys in refusals begin with prefix.
+proc ::nakprim::check_composite {where prefix device info} {
+    foreach part {lower upper} {
+        check_device $where $prefix$part [dict get $device $part] $info
+    }
+    set lower [dict get $device lower nets]
+    set upper [dict get $device upper nets]
+    if {[dict get $lower d] ne [dict get $upper s]} {
+        refuse $where ${prefix}nets "the lower drain and the upper source must be one internal node"
+    }
+    if {[dict get $lower g] ne [dict get $upper g]} {
+        refuse $where ${prefix}nets "the lower and upper gates must be joined"
     }
 }
 
