@@ -9,6 +9,8 @@ PYTHON_EXE ?= python3
 
 CELLS := $(sort $(wildcard cells/*.tcl))
 NAMES := $(notdir $(basename $(CELLS)))
+OPAMP_PARTS := $(filter opamp_%,$(NAMES))
+BLOCKS := nakprim_opamp
 PACKAGE := $(wildcard nakprim/*.tcl nakprim/kit/*.tcl)
 
 .PHONY: all layout netlists lef check test signoff sizing fixtures pictures clean
@@ -16,11 +18,11 @@ PACKAGE := $(wildcard nakprim/*.tcl nakprim/kit/*.tcl)
 
 all: layout netlists lef check signoff
 
-layout: $(NAMES:%=build/gds/%.gds)
+layout: $(NAMES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
 netlists: $(NAMES:%=build/netlist/%.spice)
 
-lef: $(NAMES:%=build/lef/%.lef)
+lef: $(NAMES:%=build/lef/%.lef) $(BLOCKS:%=build/lef/%.lef)
 
 # Magic exits 0 after a script error, so the rule checks for its outputs.
 build/gds/%.gds: cells/%.tcl $(PACKAGE) scripts/draw.tcl
@@ -30,7 +32,17 @@ build/gds/%.gds: cells/%.tcl $(PACKAGE) scripts/draw.tcl
 	@test -s $@ && test -s build/mag/$*.mag || { tail -n 5 build/draw_$*.log; echo "draw failed: $*"; exit 1; }
 
 # The GDS rule writes the .mag too
-$(NAMES:%=build/mag/%.mag): build/mag/%.mag: build/gds/%.gds ;
+$(NAMES:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag): build/mag/%.mag: build/gds/%.gds ;
+
+# The op-amp is assembled from its parts' layouts. Magic writes the whole
+# hierarchy, and gds_top.py keeps the top cell alone with its references.
+build/gds/nakprim_opamp.gds: blocks/opamp/layout.tcl blocks/opamp/placement.tcl $(PACKAGE) scripts/gds_top.py \
+		$(OPAMP_PARTS:%=build/gds/%.gds)
+	@rm -f $@ build/mag/nakprim_opamp.mag build/gds/nakprim_opamp.full.gds
+	NAKPRIM_BUILD=build $(MAGIC) blocks/opamp/layout.tcl > build/draw_nakprim_opamp.log 2>&1 || true
+	@test -s build/gds/nakprim_opamp.full.gds && test -s build/mag/nakprim_opamp.mag || { tail -n 20 build/draw_nakprim_opamp.log; echo "draw failed: nakprim_opamp"; exit 1; }
+	$(PYTHON_EXE) scripts/gds_top.py build/gds/nakprim_opamp.full.gds nakprim_opamp $@
+	@rm -f build/gds/nakprim_opamp.full.gds
 
 # The script fails on a layout it can't read, and the output is checked as for the GDS.
 build/lef/%.lef: build/mag/%.mag scripts/lef.tcl
@@ -63,5 +75,9 @@ fixtures:
 clean:
 	rm -rf build spec
 
-pictures: layout
-	$(PYTHON_EXE) scripts/picture.py build/pictures $(NAMES:%=build/gds/%.gds)
+# Every GDS is read into one layout, so each cell that a drawn cell refers to must be in the list.
+PICTURED := $(NAMES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+
+pictures: $(PICTURED) scripts/picture.py
+	@rm -rf build/pictures
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/picture.py build/pictures $(PICTURED)

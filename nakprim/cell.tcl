@@ -10,11 +10,9 @@ proc ::nakprim::refuse {where key message} {
     error "nakprim: $where: key '$key': $message"
 }
 
-# Dict file
-proc ::nakprim::read_cell {path} {
-    set text [read_text $path "cell file"]
-
-    # Comment lines are dropped so that a dict file may begin with a label.
+# Dict file. Comment lines are dropped so that a dict file may begin with a label.
+proc ::nakprim::read_dict {path what} {
+    set text [read_text $path $what]
     set body {}
     foreach line [split $text \n] {
         if {![regexp {^\s*#} $line]} {
@@ -24,8 +22,12 @@ proc ::nakprim::read_cell {path} {
     if {[catch {dict size $body}]} {
         error "nakprim: $path: not a Tcl dict (unbalanced braces or an odd number of words)"
     }
-    set cell [dict create {*}$body]
-    check_cell $path $cell
+    dict create {*}$body
+}
+
+proc ::nakprim::read_cell {path} {
+    set cell [read_dict $path "cell file"]
+    validate_cell $path $cell
     dict set cell name [file rootname [file tail $path]]
     return $cell
 }
@@ -64,7 +66,7 @@ proc ::nakprim::require_keys {where cell wanted} {
 }
 
 # Validation common to every primitive; the primitive's own check follows
-proc ::nakprim::check_cell {where cell} {
+proc ::nakprim::validate_cell {where cell} {
     variable keys
     if {![dict exists $cell primitive]} {
         refuse $where primitive "missing"

@@ -13,9 +13,11 @@ proc ::nakprim::read_mag {path} {
     set layer ""
     set rects [dict create]
     set labels {}
+    set uses {}
+    set use ""
     set ended 0
     set number 0
-    set lines [split $text \n]
+    set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne "magic"} {
         error "nakprim: $path: not a Magic layout (no 'magic' header)"
     }
@@ -24,6 +26,24 @@ proc ::nakprim::read_mag {path} {
         if {$ended && [string trim $line] ne ""} {
             error "nakprim: $path:$number: text after '<< end >>'"
         }
+
+        # Use blocks
+        if {$use ne ""} {
+            set step [use_step $use $line $scale]
+            if {$step eq ""} {
+                error "nakprim: $path:$number: the use block of [dict get $use instance] is cut short by '$line'"
+            }
+            if {[dict exists $step error]} {
+                error "nakprim: $path:$number: [dict get $step error] in the use block of [dict get $use instance]"
+            }
+            set use $step
+            if {[dict exists $use box]} {
+                lappend uses [dict remove $use state]
+                set use ""
+            }
+            continue
+        }
+
         switch -regexp -matchvar match -- $line {
             {^magic$} - {^tech \S+$} - {^timestamp \d+$} - {^port \d+ \S+$} - {^string .*$} - {^$} {}
             {^magscale (\d+) (\d+)$} {
@@ -45,16 +65,75 @@ proc ::nakprim::read_mag {path} {
                 lassign $match - type x1 y1 x2 y2 text
                 lappend labels [list $type {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}] $text]
             }
+            {^use ([^\s/]+) +([^\s/]+)$} {
+                lassign $match - cell instance
+                if {$instance in [lmap used $uses {dict get $used instance}]} {
+                    error "nakprim: $path:$number: instance name $instance is used twice"
+                }
+                set use [dict create cell $cell instance $instance state use]
+                set layer ""
+            }
             default {
                 error "nakprim: $path:$number: unparsed line '$line'"
             }
         }
     }
+    if {$use ne ""} {
+        error "nakprim: $path: the use block of [dict get $use instance] has no box, the file is cut short"
+    }
     if {!$ended} {
         error "nakprim: $path: no '<< end >>' line, the file is cut short"
     }
-    dict create rects $rects labels $labels \
+    dict create rects $rects labels $labels uses $uses \
         unit_um [expr {$::nakprim::kit::lambda_um}]
+}
+
+# One line of a use block gives the block grown by it, a dict with an error,
+# or empty for a line that has no place in a use block. Magic writes use,
+# timestamp, transform and box in this order, and the reader takes no other.
+proc ::nakprim::use_step {use line scale} {
+    set state [dict get $use state]
+    set number {(-?\d+)}
+    if {[regexp {^timestamp \d+$} $line]} {
+        if {$state ne "use"} {
+            return {error "timestamp out of place"}
+        }
+        return [dict replace $use state timestamp]
+    }
+    if {[regexp {^transform( |$)} $line]} {
+        if {$state ni {use timestamp}} {
+            return {error "second transform"}
+        }
+        if {![regexp "^transform [join [lrepeat 6 $number] { }]\$" $line - a b c d e f]} {
+            return [list error "garbled transform '$line', not six integers"]
+        }
+        if {![manhattan $a $b $d $e]} {
+            return [list error "transform '$line' is no rotation or mirror"]
+        }
+        return [dict replace $use state transform \
+            transform [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]]
+    }
+    if {[regexp {^box( |$)} $line]} {
+        if {$state ne "transform"} {
+            return {error "box before the transform"}
+        }
+        if {![regexp "^box [join [lrepeat 4 $number] { }]\$" $line - x1 y1 x2 y2]} {
+            return [list error "garbled box '$line', not four integers"]
+        }
+        return [dict replace $use state box \
+            box [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]]
+    }
+    return ""
+}
+
+# Magic transforms rotate by quarter turns and mirror, nothing else.
+proc ::nakprim::manhattan {a b d e} {
+    foreach value [list $a $b $d $e] {
+        if {$value ni {-1 0 1}} {
+            return 0
+        }
+    }
+    expr {abs($a * $e - $b * $d) == 1 && $a * $b == 0 && $d * $e == 0}
 }
 
 proc ::nakprim::layer_rects {layout layers} {
@@ -83,9 +162,53 @@ proc ::nakprim::place {layout x y} {
     format "(%.3f, %.3f) um" [expr {$x * $unit}] [expr {$y * $unit}]
 }
 
+# Tap layers by type. The kit names no type, so it is taken from the first
+# letter of the layer's name.
+proc ::nakprim::tap_types {} {
+    set types [dict create]
+    foreach layer $::nakprim::kit::tap_layers {
+        set type [string index $layer 0]
+        if {$type ni {p n}} {
+            error "nakprim: tap layer $layer is neither p nor n type"
+        }
+        dict lappend types $type $layer
+    }
+    return $types
+}
+
+# A ring closes on tap of one type. Fill from the marker walled by each type
+# present, and if none closes, fill once more walled by both to tell a mixed
+# ring from an open one.
+proc ::nakprim::ring_finding {layout marker} {
+    set gaps [dict create]
+    dict for {type layers} [tap_types] {
+        set walls [layer_rects $layout $layers]
+        if {![llength $walls]} {
+            continue
+        }
+        set gap [ring_gap $layout $marker $walls]
+        if {$gap eq ""} {
+            return ""
+        }
+        dict set gaps $type $gap
+    }
+    lassign $marker x1 y1 x2 y2
+    set ring "the ring around [place $layout $x1 $y1] to [place $layout $x2 $y2]"
+    if {[dict size $gaps] == 0} {
+        return "$ring has no tap, so it is open"
+    }
+    if {[dict size $gaps] == 1} {
+        return "$ring is open near [lindex [dict values $gaps] 0]"
+    }
+    set gap [ring_gap $layout $marker [layer_rects $layout $::nakprim::kit::tap_layers]]
+    if {$gap eq ""} {
+        return "$ring is of mixed tap, it closes only with ptap and ntap together"
+    }
+    return "$ring is of mixed tap and open near $gap"
+}
+
 # Flood fill from a ring marker, walled by tap; an escape means a gap
-proc ::nakprim::ring_gap {layout marker} {
-    set walls [layer_rects $layout $::nakprim::kit::tap_layers]
+proc ::nakprim::ring_gap {layout marker walls} {
     set all $walls
     foreach layer [dict keys [dict get $layout rects]] {
         lappend all {*}[dict get $layout rects $layer]
@@ -190,34 +313,116 @@ proc ::nakprim::inside {inner outer} {
     expr {$a >= $x1 && $b >= $y1 && $c <= $x2 && $d <= $y2}
 }
 
-# Every finding of one layout, as messages naming the place, with the
-# number of rings and rows checked
-proc ::nakprim::check_layout {path} {
+proc ::nakprim::inside_any {inner outers} {
+    foreach outer $outers {
+        if {[inside $inner $outer]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Every finding of one layout and the cells it uses, as messages naming
+# the place, with the number of rings and rows checked and the subcells.
+# A cache variable shared between calls reads each file once.
+proc ::nakprim::check_layout {path {cache_name ""}} {
+    if {$cache_name eq ""} {
+        set cache [dict create]
+    } else {
+        upvar 1 $cache_name cache
+    }
+    set result [check_cached $path cache {}]
+    if {[dict exists $result error]} {
+        error [dict get $result error]
+    }
+    return $result
+}
+
+# A layout that can't be read is cached with its error, so that it is read once.
+proc ::nakprim::check_cached {path cache_name chain} {
+    upvar 1 $cache_name cache
+    set key [file normalize $path]
+    if {![dict exists $cache $key]} {
+        if {[catch {layout_findings $path cache $chain} result]} {
+            set result [dict create error $result]
+        }
+        dict set cache $key $result
+    }
+    dict get $cache $key
+}
+
+# Subcells are looked up beside their parent, as Magic does. Their findings
+# keep the subcell's own coordinates.
+proc ::nakprim::subcell_findings {layout path cache_name chain} {
+    upvar 1 $cache_name cache
+    set cell [file rootname [file tail $path]]
+    set folder [file dirname $path]
+    set chain [list {*}$chain [file normalize $path]]
+    set instances [dict create]
+    foreach use [dict get $layout uses] {
+        dict lappend instances [dict get $use cell] [dict get $use instance]
+    }
+    set findings {}
+    set subcells {}
+    dict for {name names} $instances {
+        set child [file join $folder $name.mag]
+        set who "$cell uses $name ([join $names {, }])"
+        set index [lsearch -exact $chain [file normalize $child]]
+        if {$index >= 0} {
+            set loop [lmap step [lrange $chain $index end] {file rootname [file tail $step]}]
+            lappend findings "$who, which closes a cycle of uses [join $loop { -> }] -> $name"
+            continue
+        }
+        if {![file exists $child]} {
+            lappend findings "$who, but its file $child does not exist"
+            continue
+        }
+        set result [check_cached $child cache $chain]
+        lappend subcells $name
+        if {[dict exists $result error]} {
+            lappend findings "$who, which can't be read: [dict get $result error]"
+            continue
+        }
+        lappend subcells {*}[dict get $result subcells]
+        foreach finding [dict get $result findings] {
+            lappend findings "$who: $finding"
+        }
+    }
+    dict create findings $findings subcells [lsort -unique $subcells]
+}
+
+proc ::nakprim::layout_findings {path cache_name chain} {
+    upvar 1 $cache_name cache
     set layout [read_mag $path]
     set cell [file rootname [file tail $path]]
     set rings [markers $layout nakprim_ring]
     set rows [markers $layout nakprim_row]
     set reach [expr {$::nakprim::dummy_reach_um / [dict get $layout unit_um]}]
     set findings {}
-    if {![llength $rings] && ![llength $rows]} {
-        lappend findings "$cell: no nakprim marker, nothing to check"
+    if {![llength $rings] && ![llength $rows] && ![llength [dict get $layout uses]]} {
+        lappend findings "$cell: no nakprim marker and no subcell, nothing to check"
     }
 
     # Rings
     foreach ring $rings {
-        set gap [ring_gap $layout $ring]
-        if {$gap ne ""} {
-            lassign $ring x1 y1 x2 y2
-            lappend findings "$cell: the ring around [place $layout $x1 $y1] to [place $layout $x2 $y2] is open near $gap"
+        set finding [ring_finding $layout $ring]
+        if {$finding ne ""} {
+            lappend findings "$cell: $finding"
         }
     }
 
-    # Rows and their dummies
+    # Gates outside every ring
     set gates [layer_rects $layout $::nakprim::kit::gate_layers]
+    set loose [lmap gate $gates {expr {[inside_any $gate $rings] ? [continue] : $gate}}]
+    if {[llength $loose]} {
+        lappend findings "$cell: [llength $loose] gate rectangles, the first at [place $layout {*}[lrange [lindex $loose 0] 0 1]], lie in no guard ring, so no matched row checks them"
+    }
+
+    # Rows and their dummies
     foreach row $rows {
         lassign $row rx1 ry1 rx2 ry2
         set where "the row at [place $layout $rx1 $ry1]"
-        if {![llength [lmap ring $rings {expr {[inside $row $ring] ? 1 : [continue]}}]]} {
+        if {![inside_any $row $rings]} {
             lappend findings "$cell: $where is in no guard ring"
         }
         set left 0
@@ -244,7 +449,12 @@ proc ::nakprim::check_layout {path} {
     # Common centroids and arrays
     lappend findings {*}[centroid_findings $layout $cell]
     lappend findings {*}[array_findings $layout $cell]
-    dict create findings $findings rings [llength $rings] rows [llength $rows]
+
+    # Subcells
+    set below [subcell_findings $layout $path cache $chain]
+    lappend findings {*}[dict get $below findings]
+    dict create findings $findings rings [llength $rings] rows [llength $rows] \
+        subcells [dict get $below subcells]
 }
 
 # Centroid of each device's parts inside a centroid marker, weighted by area

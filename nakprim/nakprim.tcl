@@ -30,12 +30,14 @@ proc ::nakprim::use_kit {name} {
         variable lambda_um 0
         variable tap_layers {}
         variable gate_layers {}
+        variable metals {}
+        variable vias {}
     }
     source $path
     set kit_name $name
 }
 
-foreach part {cell geometry group draw netlist check guard_ring composite_pair current_mirror centroid_pair mim_array} {
+foreach part {cell geometry group draw netlist check guard_ring composite_pair current_mirror centroid_pair mim_array route} {
     source [file join $::nakprim::home $part.tcl]
 }
 unset part

@@ -10,10 +10,11 @@ if {![llength $layouts]} {
     exit 1
 }
 
-# Layouts
+# Layouts, with one cache so that a subcell is read once
+set cache [dict create]
 foreach path $layouts {
     set name [file rootname [file tail $path]]
-    if {[catch {nakprim::check_layout $path} result]} {
+    if {[catch {nakprim::check_layout $path cache} result]} {
         puts "check: $result"
         incr failures
         continue
@@ -22,7 +23,13 @@ foreach path $layouts {
         puts "check: $finding"
         incr failures
     }
-    if {![llength [dict get $result findings]]} {
+    if {[llength [dict get $result findings]]} {
+        continue
+    }
+    set subcells [llength [dict get $result subcells]]
+    if {$subcells} {
+        puts "check: $name: $subcells subcells checked and passed, [dict get $result rings] closed rings and [dict get $result rows] rows of its own"
+    } else {
         puts "check: $name: [dict get $result rings] closed rings, [dict get $result rows] rows with dummies at both ends"
     }
 }

@@ -16,9 +16,15 @@ foreach path $env(NAKPRIM_LAYOUTS) {
         continue
     }
 
-    # Load from the cell's folder, where its subcells are
+    # Load and expand from the cell's folder, where its subcells are. A
+    # block's subcells must be expanded, or Magic writes only the block's own
+    # shapes.
     cd [file dirname $path]
-    set failed [catch {load $name -silent} message]
+    set failed [catch {
+        load $name -silent
+        select top cell
+        expand
+    } message]
     cd $here
     if {$failed} {
         puts stderr "lef: $path: $message"
@@ -28,9 +34,17 @@ foreach path $env(NAKPRIM_LAYOUTS) {
 
     # Only the labelled port metal is written as a pin, and the rest of each
     # port's net goes into OBS with its own shapes, so that a router connects
-    # where the library's pin rectangles are. We don't use -hide, because the
-    # gap that it cuts around each pin leaves some of the pin's net uncovered.
-    if {[catch {lef write $output -pinonly} message]} {
+    # where the library's pin rectangles are. We don't use -hide on a
+    # primitive, because the gap that it cuts around each pin leaves some of
+    # the pin's net uncovered.
+    #
+    # A block's OBS is written whole with -hide and no gap, since the shapes
+    # of every subcell one by one make a LEF of over 50 KB.
+    set style -pinonly
+    if {[llength [cellname list children $name]]} {
+        set style [list -hide 0]
+    }
+    if {[catch {lef write $output {*}$style} message]} {
         puts stderr "lef: $name: $message"
         file delete $output
         set status 1

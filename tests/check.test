@@ -53,8 +53,57 @@ test ring-gap-place "the place named is at the gap, on the left side" -body {
 test ring-contacts "tap split into diffusion and contact tiles still closes" -body {
     set sides [ring_sides]
     dict set sides bottom {-58 -58 500 0}
-    findings [ring_layout split $sides [dict create psubdiffcont {{500 -58 534 0}} nsubdiff {{534 -58 1058 0}}]]
+    dict set sides bottom_right {534 -58 1058 0}
+    findings [ring_layout split $sides [dict create psubdiffcont {{500 -58 534 0}}]]
 } -result {}
+
+# Rings of one tap type only
+test ring-mixed-side "a ptap ring whose bottom side ends in ntap fails" -body {
+    set sides [ring_sides]
+    dict set sides bottom {-58 -58 500 0}
+    findings [ring_layout split_mixed $sides [dict create psubdiffcont {{500 -58 534 0}} nsubdiff {{534 -58 1058 0}}]]
+} -match glob -result "*split_mixed: the ring around*is of mixed tap, it closes only with ptap and ntap together"
+
+test ring-mixed-unit "a ptap ring with one grid unit of ntap in its right side fails" -body {
+    set sides [ring_sides]
+    dict set sides right {1000 0 1058 299}
+    dict set sides right_top {1000 300 1058 600}
+    findings [ring_layout unit_mixed $sides [dict create nsubdiff {{1000 299 1058 300}}]]
+} -match glob -result "*is of mixed tap, it closes only with ptap and ntap together"
+
+test ring-mixed-halves "a ring of a ptap half and an ntap half fails" -body {
+    set sides [ring_sides]
+    set ntap [list [dict get $sides right] [dict get $sides top]]
+    findings [ring_layout halves [dict remove $sides right top] [dict create nsubdiff $ntap]]
+} -match glob -result "*is of mixed tap, it closes only with ptap and ntap together"
+
+test ring-mixed-open "a mixed ring with a gap is reported open" -body {
+    set sides [ring_sides]
+    set ntap [list [dict get $sides right] {-58 600 900 658}]
+    findings [ring_layout halves_open [dict remove $sides right top] [dict create nsubdiff $ntap]]
+} -match glob -result "*is of mixed tap and open near (4.7*, 3.1*) um"
+
+test ring-ntap "a closed ntap ring passes" -body {
+    write_mag [file join $scratch ntap.mag] [dict create nsubdiff [dict values [ring_sides]]] \
+        {{comment 0 0 1000 600 nakprim_ring}}
+    findings [file join $scratch ntap.mag]
+} -result {}
+
+test ring-ptap-stray-ntap "a closed ptap ring with a stray ntap piece passes" -body {
+    findings [ring_layout stray_ntap [ring_sides] [dict create nsubdiff {{1200 0 1300 100}}]]
+} -result {}
+
+test ring-ntap-stray-ptap "a closed ntap ring with a stray ptap piece passes" -body {
+    write_mag [file join $scratch stray_ptap.mag] \
+        [dict create nsubdiff [dict values [ring_sides]] psubdiff {{1200 0 1300 100}}] \
+        {{comment 0 0 1000 600 nakprim_ring}}
+    findings [file join $scratch stray_ptap.mag]
+} -result {}
+
+test ring-no-tap "a ring marker with no tap at all fails" -body {
+    findings [write_mag [file join $scratch no_tap.mag] [dict create metal1 {{0 0 10 10}}] \
+        {{comment 0 0 1000 600 nakprim_ring}}]
+} -match glob -result "*ring around*has no tap, so it is open"
 
 test row-with-dummies "a row with a dummy at each end passes" -body {
     findings [row_layout row $row_gates]
@@ -84,6 +133,14 @@ test row-without-ring "a row outside any ring fails" -body {
     set path [write_mag [file join $scratch bare_row.mag] [dict create nmoslvt $row_gates] {{comment 400 200 600 400 nakprim_row}}]
     findings $path
 } -match glob -result "*is in no guard ring*"
+
+test gate-outside-ring "a gate beside a closed ring fails" -body {
+    findings [row_layout row_stray [list {*}$row_gates {1200 200 1230 400}]]
+} -match glob -result "row_stray: 1 gate rectangles, the first at (6.000, 1.000) um, lie in no guard ring*"
+
+test gate-across-ring "a gate reaching one grid unit past the ring marker fails" -body {
+    findings [row_layout row_across [list {*}[lrange $row_gates 0 end-1] {660 200 690 601}]]
+} -match glob -result "*1 gate rectangles, the first at (3.300, 1.000) um, lie in no guard ring*"
 
 test no-marker "a layout with no marker fails" -body {
     findings [write_mag [file join $scratch bare.mag] [dict create metal1 {{0 0 10 10}}] {}]

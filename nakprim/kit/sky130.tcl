@@ -54,6 +54,24 @@ namespace eval ::nakprim::kit {
     dict set rules m2.1          0.14   ;# metal2 width
     dict set rules m2.2          0.14   ;# metal2 spacing
 
+    # Upper metals and vias, as Magic draws them
+    dict set rules via2.area     0.28   ;# via2 contact area, the cut and its metal2 enclosure
+    dict set rules via2.lower    0.045  ;# metal2 overlap of via2 in one direction
+    dict set rules via2.upper    0.025  ;# metal3 overlap of via2
+    dict set rules via3.area     0.32   ;# via3 contact area, the cut and its metal3 enclosure
+    dict set rules via3.lower    0.03   ;# metal3 overlap of via3 in one direction
+    dict set rules via3.upper    0.005  ;# metal4 overlap of via3
+    dict set rules via.gap       0.06   ;# via1 contact area spacing, via.2 less two via.4a
+    dict set rules via2.gap      0.12   ;# via2 contact area spacing, via2.2 less two via2.4
+    dict set rules via3.gap      0.08   ;# via3 contact area spacing, via3.2 less two via3.4
+    dict set rules m3.1          0.30   ;# metal3 width
+    dict set rules m3.2          0.30   ;# metal3 spacing
+    dict set rules m3.3d         0.40   ;# metal3 spacing to metal3 wider than 3 um
+    dict set rules m1.6          0.083  ;# metal1 area, um2
+    dict set rules m2.6          0.0676 ;# metal2 area, um2
+    dict set rules m3.6          0.24   ;# metal3 area, um2
+    dict set rules m4.4a         0.24   ;# metal4 area, um2
+
     # Library choices, not kit rules
     dict set rules ring.clearance      0.40  ;# ring inner edge to any drawn shape
     dict set rules ring.contact_pitch  6.00  ;# tap contact pitch along the ring
@@ -64,6 +82,14 @@ namespace eval ::nakprim::kit {
     dict set rules rail.width          0.32  ;# metal1 rail under the rows, a via and its overlap
     dict set rules row.gap             0.30  ;# room between rows side by side, beyond their gate pins
     dict set rules ring.tie            0.15  ;# half width of a source strap's tie to the ring
+    dict set rules route.track         0.30  ;# metal2 track width in a routing channel
+    dict set rules route.pitch         0.80  ;# track pitch, a via2 pad and metal2 spacing with room
+    dict set rules route.margin        0.80  ;# channel edge to the nearest track
+    dict set rules route.riser         0.30  ;# metal3 and metal4 riser width
+    dict set rules route.gap           1.00  ;# space between cells side by side
+    dict set rules route.overlap       0.10  ;# overlap of a supply plate onto a ring's metal1
+    dict set rules route.strap         2.00  ;# supply strap width, under the 3 um of wide metal rules
+    dict set rules route.strap_pitch  10.00  ;# supply strap pitch across a channel
 
     # Devices
     dict set devices nfet_01v8_lvt {
@@ -96,6 +122,21 @@ namespace eval ::nakprim::kit {
     dict set rules m4.3          0.065  ;# metal4 enclosure of via3
     dict set rules mim.gap       1.30   ;# top plate spacing, library choice: two tracks at m4.2, over capm.2a
     dict set rules mim.track     0.40   ;# metal4 track width, library choice over m4.1
+
+    # Routing layers and the vias between them: lower layer, upper layer, via
+    # type, contact area, the overlap rules of the lower and upper metal and
+    # the spacing of contact areas
+    variable metals {
+        metal1 {width m1.1 spacing m1.2 area m1.6}
+        metal2 {width m2.1 spacing m2.2 area m2.6}
+        metal3 {width m3.1 spacing m3.2 area m3.6}
+        metal4 {width m4.1 spacing m4.2 area m4.4a}
+    }
+    variable vias {
+        {metal1 metal2 via1 via.area via.surround via.surround via.gap}
+        {metal2 metal3 via2 via2.area via2.lower via2.upper via2.gap}
+        {metal3 metal4 via3 via3.area via3.lower via3.upper via3.gap}
+    }
 
     # Layers as Magic saves them, for the ring and dummy check
     variable lambda_um 0.01
