@@ -13,16 +13,20 @@ OPAMP_PARTS := $(filter opamp_%,$(NAMES))
 BLOCKS := nakprim_opamp
 PACKAGE := $(wildcard nakprim/*.tcl nakprim/kit/*.tcl)
 
-.PHONY: all layout netlists lef check test signoff sizing fixtures pictures clean
+.PHONY: all cells layout netlists lef pex check test signoff sizing fixtures pictures clean
 .DELETE_ON_ERROR:
 
-all: layout netlists lef check signoff
+all: layout netlists lef pex check signoff
 
-layout: $(NAMES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+cells: $(NAMES:%=build/gds/%.gds)
+
+layout: cells $(BLOCKS:%=build/gds/%.gds)
 
 netlists: $(NAMES:%=build/netlist/%.spice)
 
 lef: $(NAMES:%=build/lef/%.lef) $(BLOCKS:%=build/lef/%.lef)
+
+pex: $(BLOCKS:%=build/pex/%.spice)
 
 # Magic exits 0 after a script error, so the rule checks for its outputs.
 build/gds/%.gds: cells/%.tcl $(PACKAGE) scripts/draw.tcl
@@ -50,6 +54,14 @@ build/lef/%.lef: build/mag/%.mag scripts/lef.tcl
 	NAKPRIM_BUILD=build NAKPRIM_LAYOUTS=$< $(MAGIC) scripts/lef.tcl > build/lef_$*.log 2>&1 || { tail -n 5 build/lef_$*.log; echo "lef failed: $*"; exit 1; }
 	@test -s $@ || { tail -n 5 build/lef_$*.log; echo "lef failed: $*"; exit 1; }
 
+# signoff's R+C extraction, with the wiring inside VDD and VSS dropped. The
+# supplies carry a few uA, and their thousands of resistors made every ac run
+# several times slower without moving its figures by 1 %.
+build/pex/%.spice: build/mag/%.mag build/lef/%.lef scripts/join_supplies.tcl
+	@mkdir -p build/pex
+	signoff extract signoff/$(subst nakprim_,,$*).toml $* -D pex=
+	$(TCLSH) scripts/join_supplies.tcl build/extracted/$*.spice $@ VDD VSS
+
 build/netlist/%.spice: cells/%.tcl $(PACKAGE) scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl build $<
 
@@ -59,7 +71,7 @@ check: layout netlists lef
 test: netlists
 	@$(TCLSH) tests/all.tcl
 
-signoff: layout netlists lef
+signoff: layout netlists lef pex
 	signoff run signoff/primitives.toml
 	signoff run signoff/opamp.toml
 

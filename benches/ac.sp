@@ -8,6 +8,10 @@ iprobe 0 inn dc 0 ac 0
 cload out 0 10p
 xdut vdd 0 inp inn out ibias nakprim_opamp
 
+* KLU solves the extracted netlist about five times faster than the default
+* solver. Noise analysis is not supported with KLU, so the noise run switches back.
+.option klu
+
 .control
 set num_threads=1
 
@@ -95,6 +99,7 @@ print psrr_db
 
 * input-referred noise at 1 kHz
 alter vsupply acmag = 0
+option sparse
 noise v(out) vinp lin 1 1k 1k
 let noise_1k_nv = inoise_spectrum*1e9
 print noise_1k_nv

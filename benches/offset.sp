@@ -5,6 +5,9 @@ ibias vdd ibias dc 100n
 vinp inp 0 dc {0.55 + 0}
 xdut vdd 0 inp out out ibias nakprim_opamp
 
+* KLU solves the extracted netlist about five times faster than the default solver.
+.option klu
+
 .control
 set num_threads=1
 op

@@ -11,6 +11,6 @@ unit {w 10 l 10}
 rows 3
 columns 5
 capacitors {
-    CC1 {units 2 nets {top XB bottom OUT}}
-    CC2 {units 9 nets {top XM bottom OUT}}
+    CC1 {units 3 nets {top XB bottom OUT}}
+    CC2 {units 8 nets {top XM bottom OUT}}
 }

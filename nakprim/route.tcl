@@ -530,10 +530,28 @@ proc ::nakprim::pin_access {spec views instances reference target_y preferred} {
     error "nakprim: pin $reference has no place for a via stack clear of the cell's other metal"
 }
 
+# A riser's place, in um or midway between two cells side by side
+proc ::nakprim::run_place {instances views place} {
+    if {[string is double -strict $place]} {
+        return [nm $place]
+    }
+    lassign $place how left right
+    if {$how ne "between" || ![dict exists $instances $left] || ![dict exists $instances $right]} {
+        error "nakprim: a riser goes at a place in um or {between LEFT RIGHT} of two placed cells, not '$place'"
+    }
+    set x1 [lindex [placed_box $instances $views $left] 2]
+    set x2 [lindex [placed_box $instances $views $right] 0]
+    if {$x2 <= $x1} {
+        error "nakprim: a riser between $left and $right: $right is not right of $left"
+    }
+    expr {($x1 + $x2) / 10 * 5}
+}
+
 # Nets
 #
 # A net is a list of items: {pin INSTANCE.PIN CHANNEL ?X?} leaves a pin for a
-# channel, {run X CHANNEL CHANNEL ...} joins channels on a riser at X, and
+# channel, {run X CHANNEL CHANNEL ...} joins channels on a riser at X, where X
+# may be {between LEFT RIGHT} for the middle of the gap between two cells, and
 # {port CHANNEL left|right} takes the net's track to the block's edge and
 # labels it there. X is in um. Each shape is kept with its net, and with the
 # instance whose pin it reaches, for the spacing check.
@@ -565,7 +583,7 @@ proc ::nakprim::route_net {spec views instances channels net items edges} {
                 dict lappend ends $channel $x
             }
             run {
-                set x [nm [lindex $item 1]]
+                set x [run_place $instances $views [lindex $item 1]]
                 set heights {}
                 foreach channel [lrange $item 2 end] {
                     set y [track_y $channels $channel $net]

@@ -273,6 +273,7 @@ XM10U_24 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 * and the bottom plate, with its substrate capacitance, at OUT
 XCC1_1 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC1_2 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCC1_3 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2_1 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2_2 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2_3 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -281,6 +282,5 @@ XCC2_5 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2_6 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2_7 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2_8 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2_9 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends nakprim_opamp

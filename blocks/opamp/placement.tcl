@@ -80,13 +80,13 @@ nets {
     MD {
         {pin cascodes.MD C3}
         {pin mirror.MD C4 -30}
-        {run -23.19 C3 C4}
+        {run {between bias_n input_pair} C3 C4}
     }
     N1 {
         {pin cascodes.N1 C3}
         {pin mirror.N1 C4 35}
         {pin driver.N1 C4}
-        {run 23.19 C3 C4}
+        {run {between input_pair tail} C3 C4}
     }
     IBIAS {
         {pin bias_n.IBIAS C4}

@@ -47,10 +47,13 @@ namespace eval ::nakprim::sizing {
     }
 
     # Compensation
-    # CC1 takes two ninths of the MiM units. The split was chosen on the schematic, where
-    # either capacitor alone left the loop unstable.
+    # CC1 takes three elevenths of the MiM units. Either capacitor alone left the loop
+    # unstable on the schematic. With two units of eleven, the extracted layout's 70 fF or
+    # so of wiring at N1 cut the phase margin to 20 degrees at ss, -40 C and 0.81 V, and
+    # three units keep it above 60 degrees with up to 120 fF added at N1 (Sizing of
+    # nakprim_opamp, section Wiring at N1).
     variable capacitor_unit {w 10 l 10}
-    variable cc1_share [expr {2.0/9}]
+    variable cc1_share [expr {3.0/11}]
 
     # Second-pole rule
     # The non-dominant pair of indirect compensation must sit at least this many times

@@ -45,11 +45,11 @@ GDS is written with Magic's default contact output, cut by cut. Diffusion and ta
 
 ### Layout checks
 
-`make check` runs the project's own check on every built layout. It fails on a guard ring that is open, a row without a dummy at either end, devices under a common-centroid marker whose centroids differ by more than one 5 nm grid unit, a MiM array whose ring of dummy units has a gap, and a built file over 50 KB.
+`make check` runs the project's own check on every built layout. It fails on a guard ring that is open or that closes only with tap of both types, a row without a dummy at either end, a gate outside every ring, devices under a common-centroid marker whose centroids differ by more than one 5 nm grid unit, a MiM array whose ring of dummy units has a gap, and a built file over 50 KB. It follows the `use` lines of a layout. Each subcell is checked in its own file, found beside its parent, and a cell passes only when every cell it uses passes. A `use` of a missing file fails.
 
 ## Op-amp
 
-`nakprim_opamp` is the two-stage op-amp of the plan: an NMOS composite input pair folded into PMOS composite fold sources and PMOS cascodes, an NMOS composite mirror that gives the first-stage output N1, and a composite output stage of 600 nA. CC1 returns from OUT to the fold node XB and CC2 to the internal node XM of the mirror's output device. The bias reference takes 100 nA at IBIAS, and every branch is a copy of it. The schematic is `blocks/opamp/nakprim_opamp.spice`. Its primitive cells are drawn and pass DRC, LVS and extraction one by one, and the op-amp's own layout, which places and routes them, is not drawn yet.
+`nakprim_opamp` is the two-stage op-amp of the plan: an NMOS composite input pair folded into PMOS composite fold sources and PMOS cascodes, an NMOS composite mirror that gives the first-stage output N1, and a composite output stage of 600 nA. CC1 returns from OUT to the fold node XB and CC2 to the internal node XM of the mirror's output device. The bias reference takes 100 nA at IBIAS, and every branch is a copy of it. The schematic is `blocks/opamp/nakprim_opamp.spice`. Each primitive cell passes DRC, LVS and extraction alone, and the top cell `nakprim_opamp` places and routes them.
 
 | cell | primitive | devices | area (um2) |
 |---|---|---|---|
@@ -63,7 +63,7 @@ GDS is written with Magic's default contact output, cut by cut. Diffusion and ta
 | `opamp_mirror` | current mirror, interdigitated | M7 (diode at MD), M8 | 1521 |
 | `opamp_output_driver` | composite pair | M9 | 132 |
 | `opamp_output_load` | composite pair | M10 | 4821 |
-| `opamp_compensation` | MiM array, 3 x 5 with a ring of dummies | CC1 (2 units), CC2 (9 units) | 4632 |
+| `opamp_compensation` | MiM array, 3 x 5 with a ring of dummies | CC1 (3 units), CC2 (8 units) | 4632 |
 
 The areas are those that `signoff run signoff/primitives.toml` reports. MB3 and the upper device of MB4 are drawn as two fingers of half the schematic's width, which LVS merges, so that both row ends are sources. The mirror's lower devices have one unit of two fingers each, which can't be made common-centroid, so the mirror is interdigitated.
 
@@ -74,28 +74,52 @@ The areas are those that `signoff run signoff/primitives.toml` reports. MB3 and 
 | OUT | output, for 10 pF |
 | IBIAS | 100 nA sunk into the op-amp from a source at VDD |
 
+### Layout
+
+`blocks/opamp/layout.tcl` assembles the op-amp inside Magic from the placement and routing in `blocks/opamp/placement.tcl`, a Tcl dict. The top cell holds the eleven primitive cells as instances and is never flattened. Its own shapes are the routing, drawn by the routing part of the package, `nakprim/route.tcl`, from the rule values of the kit file.
+
+The cells sit in five rows. The three upper rows hold the PMOS cells, with the output load on top, the fold sources below it and the cascodes with the PMOS bias cells below those. The two lower rows hold the NMOS cells, with the input pair between the NMOS bias reference and the tail, and the mirror beside the output driver. The input pair, the fold sources and the mirror are centred on one axis. The compensation array hangs beside the NMOS rows, between the first stage and the output driver, upside down so that the top plate of CC1 faces the channel where XB runs.
+
+Below each row runs a channel with one metal2 track for each net that passes. A net leaves a pin through a via stack to metal3, or to metal4 at a MiM top plate, runs on that metal straight to its track, and climbs from channel to channel on a metal3 riser. Every wire is straight, and the via stacks hold each via with the overlap of its rules on every metal they cross. The router refuses a wire under its layer's minimum width, a pin that the cell doesn't have, and a pin with no room for a via stack clear of the cell's other metal. It then checks the spacing of every wire against the other nets and against the cells' own metal2 to metal4, and the build fails on any finding. VDD and VSS join the guard rings directly, through metal1 straps across the channels and metal1 bridges between cells side by side, with the n-well filled between PMOS cells. There is one substrate net, VSS.
+
+The ports VDD, VSS, INP, INN, OUT and IBIAS are labelled on metal in the top cell. INP, INN and IBIAS leave at the block's left edge, OUT at its right edge, and VDD and VSS are labelled on a supply strap.
+
+Every built file stays under 50 KB. `build/mag/nakprim_opamp.mag` refers to its subcells in the same folder, and `build/gds/nakprim_opamp.gds` holds the top cell alone with references to its subcells, written by `scripts/gds_top.py` from Magic's full stream. To read the whole hierarchy into Magic, start Magic in `build/mag` and load `nakprim_opamp`, which reads its subcells from there. To merge the GDS files into one stream for a chip, read them all into one KLayout layout, which joins cells by name, and write it out.
+
+```
+cd build/mag && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc nakprim_opamp
+$PYTHON_EXE -c "import glob, klayout.db as db; layout = db.Layout(); [layout.read(path) for path in sorted(glob.glob('build/gds/*.gds'))]; layout.write('nakprim_opamp_chip.gds')"
+```
+
+`make lef` writes the op-amp's LEF with its six pins and the rest covered by obstructions. `make pex` extracts the op-amp through `signoff extract` and drops the wiring within VDD and VSS (see Sign-off below). `tests/route.test` covers the routing part, and `tests/opamp_layout.test` checks the assembly against the netlist: every device of the netlist has a placed cell, every net that leaves a cell has a wire to every cell it touches, and every ring is joined to the others of its net.
+
 ### Sizing
 
 `blocks/opamp/sizing.tcl` holds the sizing rules (a current density or W/L for each lower device, the ratio m for each upper device, area rules for the matched lower devices) and the equations of the paper. Run as `make sizing`, it sweeps the kit's devices, checks that the netlist holds the sizes that the rules give, runs the schematic and its studies, and writes the report `blocks/opamp/sizing.md`. The report holds every hand figure beside the simulated one, the offset budget, the common-mode window at 0.81 V, the headroom of every device at the extreme points and the planted fault `input_upper_as_lower`. The sizes are typed into the netlist by hand, and `tests/sizing.test` fails if the two disagree. `blocks/opamp/spec.tcl` holds the specification's rows and the design targets, and `tests/spec.test` compares it with the locked limits.
 
-### Results on the schematic
+### Results after extraction
 
-The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. `tests/opamp_bench.test` runs both decks on a two-pole behavioural model whose figures are worked out by hand.
+The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. Both decks solve with KLU, and the noise run switches back to the default solver, which alone supports noise analysis. `tests/opamp_bench.test` runs both decks on a two-pole behavioural model whose figures are worked out by hand.
 
-`signoff run signoff/opamp.toml` runs the benches `benches/ac.sp` and `benches/offset.sp` on the schematic at the seven corners of the specification, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V. With no layout yet, signoff reports the rows as met on the schematic and leaves them open. The worst values of that run are below.
+`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 63 points in all. The table gives the worst value of each row from that run beside the worst of a run of the same benches on the schematic, made with a private configuration that left the layout out.
 
-| row | limit | worst value | where |
-|---|---|---|---|
-| `dc_gain` | at least 80 dB | 101.4 dB | fs, 85 C, 0.81 V |
-| `ugbw` | at least 150 kHz | 194.5 kHz | tt_passive_high, 85 C, 0.99 V |
-| `phase_margin` | at least 50 deg | 69.9 deg | tt_passive_low, -40 C, 0.81 V |
-| `supply_current` | at most 1.5 uA | 1.33 uA | fs, 85 C, 0.99 V |
-| `offset_sigma` | at most 3 mV | 1.31 mV | tt, 40 samples |
-| `cmrr` | at least 70 dB | 83.8 dB | fs, -40 C, 0.99 V |
-| `psrr` (stretch) | at least 70 dB | 63.5 dB, missed | fs, -40 C, 0.81 V |
-| `noise_1k` (stretch) | at most 300 nV/rtHz | 216.8 nV/rtHz | fs, 85 C, 0.99 V |
+| row | limit | extracted | where | schematic | where |
+|---|---|---|---|---|---|
+| `dc_gain` | at least 80 dB | 101.3 dB | fs, 85 C, 0.81 V | 101.4 dB | fs, 85 C, 0.81 V |
+| `ugbw` | at least 150 kHz | 176.2 kHz | tt_passive_high, 85 C, 0.99 V | 175.1 kHz | tt_passive_high, 85 C, 0.99 V |
+| `phase_margin` | at least 50 deg | 53.2 deg | tt_passive_low, -40 C, 0.81 V | 72.6 deg | tt_passive_low, -40 C, 0.81 V |
+| `supply_current` | at most 1.5 uA | 1.32 uA | fs, 85 C, 0.99 V | 1.33 uA | fs, 85 C, 0.99 V |
+| `offset_sigma` | at most 3 mV | 1.53 mV | tt, 40 samples | 1.31 mV | tt, 40 samples |
+| `cmrr` | at least 70 dB | 83.7 dB | fs, -40 C, 0.99 V | 83.8 dB | fs, -40 C, 0.99 V |
+| `psrr` (stretch) | at least 70 dB | 64.5 dB, missed | fs, -40 C, 0.81 V | 63.5 dB, missed | fs, -40 C, 0.81 V |
+| `noise_1k` (stretch) | at most 300 nV/rtHz | 216.8 nV/rtHz | fs, 85 C, 0.99 V | 216.8 nV/rtHz | fs, 85 C, 0.99 V |
+| `area` (stretch) | at most 20,000 um2 | 30,499 um2, missed | bounding box | | |
 
-The slew rows have no bench yet, and the area row waits for the layout. The planted fault `input_upper_as_lower` costs 1 dB at most on the schematic and passes the gain row. `doc/studies/input_upper_as_lower.rst` gives the figures and the variants that were tried.
+The phase margin is the row that extraction moves. With CC1 at two of the eleven MiM units, as first sized, the wiring at N1 cut it to 20 degrees at ss, -40 C and 0.81 V. CC1 now takes three units and CC2 eight, which keeps the margin above 60 degrees on the schematic with up to 120 fF added at N1. `doc/studies/compensation_split.rst` gives the figures. The slew rows have no bench yet.
+
+The area is that of the bounding box. The cells alone take about 19,600 um2, so the stretch row can't be met by placement. The MiM array spends 35 units of area on 11 units of capacitance, and the output load and fold sources leave much of their n-well empty beside their upper rows.
+
+The planted fault `input_upper_as_lower` costs 1 dB at most on the schematic and passes the gain row. `doc/studies/input_upper_as_lower.rst` gives the figures and the variants that were tried.
 
 ## Set-up and use
 
@@ -108,9 +132,11 @@ The project needs Magic, netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib an
 
 The last line of `signoff run` gives the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `.ci/run` prints.
 
-Other targets are `make layout`, `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every built file), `make pictures` (a PNG of each cell in `build/pictures`), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
+Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every built file), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
 
 ## Sign-off
+
+### Primitives
 
 `signoff/primitives.toml` lists every sample cell and every op-amp cell, and includes the locked specification `signoff/primitives.limits.toml`. Each cell is judged alone in DRC, LVS, extraction and LEF. The files under `signoff/` that end in `.limits.toml` are copies of the locked specification and are never edited here. Four benches measure the specification's rows on the extracted samples.
 
@@ -133,14 +159,20 @@ The tests compare each bench with a second figure at one point. `tests/mirror_be
 
 The bare ring samples can't pass signoff's LVS, which refuses a cell with no device. That item stays open with a reason that starts with 'tool:', and DRC and `make check` stand in for it. The planted fault `pair_poly_spacing` cuts the finger pitch of the centroid pairs under the poly spacing rule and must fail DRC, and `ring_segment_deleted` leaves out one side of every guard ring and must fail `make check`.
 
+### Op-amp
+
+`signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl`. The supplies' 4,600 such elements made each ac run about five times slower. At ss, -40 C and 0.81 V, with CC1 at two units, the run on the full extraction and the run without the supplies' wiring gave the same figures within 1 %, 573 and 574 kHz, 20.0 and 19.7 degrees, 103.03 and 103.05 dB, and 115.5 and 115.4 nV/rtHz. Each run was made once by hand and is not repeated in CI. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
+
+Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units of CC1 and CC2 to a tenth of their area and must fail the phase margin. `mirror_short_lvs` and `mirror_short_gain` take the mirror's output pin N1 onto the route of MD and must fail LVS and the DC gain. `input_upper_as_lower` makes the input pair's upper devices equal to the lower ones and is meant to fail the DC gain.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `nakprim/` | the Tcl package: kit file, cell dicts, the shared row and ring geometry, one file per primitive, painting, netlists, the layout checks |
+| `nakprim/` | the Tcl package: kit file, cell dicts, the shared row and ring geometry, one file per primitive, painting, netlists, routing, the layout checks |
 | `cells/` | one dict file per primitive instance |
 | `scripts/` | the drivers that make runs in Magic, tclsh and KLayout |
-| `blocks/opamp/` | the op-amp's hand-written netlist, sizing script, specification table and figures of merit |
+| `blocks/opamp/` | the op-amp's hand-written netlist, placement and assembly, sizing script, specification table and figures of merit |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, locked specification copies, open items |
 | `tests/` | unit tests, their cases and the planted faults |

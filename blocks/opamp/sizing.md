@@ -46,7 +46,7 @@ Each device is written as fingers of the size shown. IC is the inversion coeffic
 | M10L | p | 12 | 6 | 24 | 0.062 | 13.7 | 11.6 | 600 | 607 |
 | M10U | p | 12 | 1.2 | 24 | 0.012 | 13.7 | 13.3 | 600 | 607 |
 
-The compensation takes 2 units for CC1 and 9 for CC2. Of the current through CC2, a share of 0.93 reaches N1, the rest flowing into the drain of M8L, so the effective capacitance is 2.14 pF for a hand g_m1 of 2.91 uS. The zero of CC2 lifts the loop gain near the crossing, and the units are the most whose crossing, by the hand form, still meets the least target of 250 kHz.
+The compensation takes 3 units for CC1 and 8 for CC2. Of the current through CC2, a share of 0.93 reaches N1, the rest flowing into the drain of M8L, so the effective capacitance is 2.16 pF for a hand g_m1 of 2.91 uS. The zero of CC2 lifts the loop gain near the crossing, and the units are the most whose crossing, by the hand form, still meets the least target of 250 kHz.
 
 ## Composites alone
 
@@ -97,14 +97,14 @@ The simulated column comes from the op-amp schematic. DC gain, unity-gain freque
 | second-stage gain (dB) | g_m9 (R_9 \|\| R_10), eqs. 13 and 14 | 48.5 | 48.9 |
 | DC gain at 10 mHz (dB) | eq. 15 | 109.1 | 109.6 |
 | DC gain as the bench reads it, at 1 Hz (dB) | eq. 15 and the dominant pole | 104.7 | 104.8 |
-| unity-gain frequency (kHz) | g_m1 / 2 pi C_eff, lifted by the zero of CC2 | 284 | 282 |
-| dominant pole (Hz) | eq. 17 with C_C (1 + A_2) at N1 | 0.756 | 0.707 |
+| unity-gain frequency (kHz) | g_m1 / 2 pi C_eff, lifted by the zero of CC2 | 262 | 244 |
+| dominant pole (Hz) | eq. 17 with C_C (1 + A_2) at N1 | 0.751 | 0.704 |
 | mirror pole (kHz) | eq. 16, g_m7 / 2 pi C_MD | 221 | not simulated alone |
 | output pole, uncompensated (kHz) | eq. 18 | 0.847 | not simulated alone |
 | non-dominant pair (kHz) | sqrt(g_m9 g_mc / C_N1 C_L) / 2 pi | 1511 | not simulated alone |
-| zero of CC1 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 1493 | not simulated alone |
-| zero of CC2 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 332 | not simulated alone |
-| phase margin (deg) | 90 - pair + zero of CC1 - mirror doublet | 70.7 | 87.5 |
+| zero of CC1 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 995 | not simulated alone |
+| zero of CC2 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 373 | not simulated alone |
+| phase margin (deg) | 90 - pair + zero of CC1 - mirror doublet | 75.7 | 82.2 |
 | supply current (uA) | sum of the branches, 1.25 | 1.25 | 1.26 |
 | offset sigma (mV) | parts under mismatch, below | 1.39 | 1.31 |
 
@@ -224,12 +224,12 @@ The fault gives M1U and M2U the fingers of M1L and M2L. The loop gain at 1 Hz, w
 
 | corner | design, 1 Hz (dB) | fault, 1 Hz (dB) | design, 1 mHz (dB) | fault, 1 mHz (dB) | least design, 1 Hz (dB) | least fault, 1 Hz (dB) |
 |---|---|---|---|---|---|---|
-| tt | 104.8 | 104.6 | 109.6 | 108.9 | 102.4 (85 C, 0.81 V) | 101.9 (85 C, 0.81 V) |
+| tt | 104.8 | 104.5 | 109.6 | 108.9 | 102.4 (85 C, 0.81 V) | 101.9 (85 C, 0.81 V) |
 | ss | 104.4 | 104.2 | 108.5 | 107.9 | 101.8 (85 C, 0.81 V) | 101.3 (85 C, 0.81 V) |
-| ff | 105.1 | 104.9 | 110.6 | 109.8 | 102.8 (85 C, 0.81 V) | 102.4 (85 C, 0.81 V) |
-| sf | 105.0 | 104.7 | 110.1 | 109.4 | 102.7 (85 C, 0.81 V) | 102.2 (85 C, 0.81 V) |
+| ff | 105.1 | 104.9 | 110.6 | 109.8 | 102.8 (85 C, 0.81 V) | 102.3 (85 C, 0.81 V) |
+| sf | 104.9 | 104.7 | 110.1 | 109.4 | 102.7 (85 C, 0.81 V) | 102.2 (85 C, 0.81 V) |
 | fs | 104.5 | 104.2 | 108.6 | 108.0 | 101.4 (85 C, 0.81 V) | 100.8 (85 C, 0.81 V) |
-| tt_passive_low | 105.6 | 105.3 | 109.6 | 108.9 | 103.0 (85 C, 0.81 V) | 102.5 (85 C, 0.81 V) |
-| tt_passive_high | 104.1 | 103.8 | 109.6 | 108.9 | 101.7 (85 C, 0.81 V) | 101.3 (85 C, 0.81 V) |
+| tt_passive_low | 105.5 | 105.3 | 109.6 | 108.9 | 103.0 (85 C, 0.81 V) | 102.5 (85 C, 0.81 V) |
+| tt_passive_high | 104.0 | 103.8 | 109.6 | 108.9 | 101.7 (85 C, 0.81 V) | 101.3 (85 C, 0.81 V) |
 
 Without the fault the least gain is 101.4 dB (fs, 85 C, 0.81 V). With it the least gain is 100.8 dB (fs, 85 C, 0.81 V), so the fault passes the specification's 80 dB row and stays a listed miss.
