@@ -162,16 +162,14 @@ proc ::nakprim::place {layout x y} {
     format "(%.3f, %.3f) um" [expr {$x * $unit}] [expr {$y * $unit}]
 }
 
-# Tap layers by type. The kit names no type, so it is taken from the first
-# letter of the layer's name.
+# Tap layers by type, as the kit file gives them
 proc ::nakprim::tap_types {} {
-    set types [dict create]
+    set types $::nakprim::kit::tap_kinds
     foreach layer $::nakprim::kit::tap_layers {
-        set type [string index $layer 0]
-        if {$type ni {p n}} {
-            error "nakprim: tap layer $layer is neither p nor n type"
+        set kinds [dict keys [dict filter $types script {type layers} {expr {$layer in $layers}}]]
+        if {[llength $kinds] != 1} {
+            error "nakprim: tap layer $layer is of [llength $kinds] tap types in kit $::nakprim::kit_name, not one"
         }
-        dict lappend types $type $layer
     }
     return $types
 }

@@ -29,6 +29,7 @@ proc ::nakprim::use_kit {name} {
         variable taps [dict create]
         variable lambda_um 0
         variable tap_layers {}
+        variable tap_kinds {}
         variable gate_layers {}
         variable metals {}
         variable vias {}

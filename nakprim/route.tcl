@@ -379,7 +379,13 @@ proc ::nakprim::supply_shapes {spec views instances channels} {
                 if {$bx1 < $ax2 || $y2 - $y1 < [rule m1.1]} {
                     error "nakprim: bridge $net: $b is not right of $a with facing rings"
                 }
+                # A wide bridge is cut to a strap's height, so that it stays
+                # clear of the wide metal spacing rules.
                 dict lappend links $net [list $a $b]
+                if {$bx1 - $ax2 + 2 * $overlap > $strap && $y2 - $y1 > $strap} {
+                    set y1 [expr {($y1 + $y2 - $strap) / 10 * 5}]
+                    set y2 [expr {$y1 + $strap}]
+                }
                 set bridge [list [expr {$ax2 - $overlap}] $y1 [expr {$bx1 + $overlap}] $y2]
                 lappend shapes [list paint metal1 {*}$bridge]
                 dict lappend plates $net $bridge

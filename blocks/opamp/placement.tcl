@@ -24,8 +24,8 @@ instances {
     bias_n       {cell opamp_bias_n        row N1 place {before input_pair}}
     tail         {cell opamp_tail          row N1 place {after input_pair}}
     mirror       {cell opamp_mirror        row N2 place {center 0}}
-    driver       {cell opamp_output_driver row N2 place {before mirror}}
-    compensation {cell opamp_compensation  row N1 span 2 orient v place {after tail}}
+    driver       {cell opamp_output_driver row N2 place {after mirror}}
+    compensation {cell opamp_compensation  row N1 span 2 orient v place {after driver}}
 }
 
 supplies {
@@ -36,7 +36,7 @@ supplies {
     {bridge VSS bias_n input_pair}
     {bridge VSS input_pair tail}
     {plate VSS C4}
-    {bridge VSS driver mirror}
+    {bridge VSS mirror driver}
     {bridge VSS tail compensation}
 }
 

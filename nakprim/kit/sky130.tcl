@@ -141,6 +141,7 @@ namespace eval ::nakprim::kit {
     # Layers as Magic saves them, for the ring and dummy check
     variable lambda_um 0.01
     variable tap_layers {psubdiff psubdiffcont nsubdiff nsubdiffcont}
+    variable tap_kinds {p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}}
     variable gate_layers {nmos pmos nmoslvt pmoslvt pmoshvt pmosmvt nnmos}
 
     # Guard-ring taps

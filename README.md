@@ -78,7 +78,7 @@ The areas are those that `signoff run signoff/primitives.toml` reports. MB3 and 
 
 `blocks/opamp/layout.tcl` assembles the op-amp inside Magic from the placement and routing in `blocks/opamp/placement.tcl`, a Tcl dict. The top cell holds the eleven primitive cells as instances and is never flattened. Its own shapes are the routing, drawn by the routing part of the package, `nakprim/route.tcl`, from the rule values of the kit file.
 
-The cells sit in five rows. The three upper rows hold the PMOS cells, with the output load on top, the fold sources below it and the cascodes with the PMOS bias cells below those. The two lower rows hold the NMOS cells, with the input pair between the NMOS bias reference and the tail, and the mirror beside the output driver. The input pair, the fold sources and the mirror are centred on one axis. The compensation array hangs beside the NMOS rows, between the first stage and the output driver, upside down so that the top plate of CC1 faces the channel where XB runs.
+The cells sit in five rows. The three upper rows hold the PMOS cells, with the output load on top, the fold sources below it and the cascodes with the PMOS bias cells below those. The two lower rows hold the NMOS cells, with the input pair between the NMOS bias reference and the tail, and the output driver beside the mirror's output side, which keeps N1 short. The input pair, the fold sources and the mirror are centred on one axis. The compensation array hangs right of the tail and the output driver, beside the first stage and next to the second, upside down so that the spine of CC1's top plates faces the channel where XB runs. Its ring joins VSS through a bridge to the tail, which it faces whatever its height.
 
 Below each row runs a channel with one metal2 track for each net that passes. A net leaves a pin through a via stack to metal3, or to metal4 at a MiM top plate, runs on that metal straight to its track, and climbs from channel to channel on a metal3 riser. Every wire is straight, and the via stacks hold each via with the overlap of its rules on every metal they cross. The router refuses a wire under its layer's minimum width, a pin that the cell doesn't have, and a pin with no room for a via stack clear of the cell's other metal. It then checks the spacing of every wire against the other nets and against the cells' own metal2 to metal4, and the build fails on any finding. VDD and VSS join the guard rings directly, through metal1 straps across the channels and metal1 bridges between cells side by side, with the n-well filled between PMOS cells. There is one substrate net, VSS.
 
@@ -161,7 +161,7 @@ The bare ring samples can't pass signoff's LVS, which refuses a cell with no dev
 
 ### Op-amp
 
-`signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl`. The supplies' 4,600 such elements made each ac run about five times slower. At ss, -40 C and 0.81 V, with CC1 at two units, the run on the full extraction and the run without the supplies' wiring gave the same figures within 1 %, 573 and 574 kHz, 20.0 and 19.7 degrees, 103.03 and 103.05 dB, and 115.5 and 115.4 nV/rtHz. Each run was made once by hand and is not repeated in CI. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
+`signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl`. The supplies' 4,600 such elements made each ac run about five times slower, which would have taken CI past its hour. `doc/studies/supply_wiring.tcl` runs the ac bench on both netlists at ss, -40 C and 0.81 V and writes *The ac bench with and without the supplies' wiring*, where every figure agrees within 0.2 %. The study needs a built extraction and is not part of `make test`. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
 
 Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units of CC1 and CC2 to a tenth of their area and must fail the phase margin. `mirror_short_lvs` and `mirror_short_gain` take the mirror's output pin N1 onto the route of MD and must fail LVS and the DC gain. `input_upper_as_lower` makes the input pair's upper devices equal to the lower ones and is meant to fail the DC gain.
 
