@@ -59,6 +59,7 @@ build/lef/%.lef: build/mag/%.mag scripts/lef.tcl
 # several times slower without moving its figures by 1 %.
 build/pex/%.spice: build/mag/%.mag build/lef/%.lef scripts/join_supplies.tcl
 	@mkdir -p build/pex
+	@rm -f build/extracted/$*.spice $@
 	signoff extract signoff/$(subst nakprim_,,$*).toml $* -D pex=
 	$(TCLSH) scripts/join_supplies.tcl build/extracted/$*.spice $@ VDD VSS
 

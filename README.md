@@ -106,20 +106,20 @@ The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD a
 | row | limit | extracted | where | schematic | where |
 |---|---|---|---|---|---|
 | `dc_gain` | at least 80 dB | 101.3 dB | fs, 85 C, 0.81 V | 101.4 dB | fs, 85 C, 0.81 V |
-| `ugbw` | at least 150 kHz | 176.2 kHz | tt_passive_high, 85 C, 0.99 V | 175.1 kHz | tt_passive_high, 85 C, 0.99 V |
-| `phase_margin` | at least 50 deg | 53.2 deg | tt_passive_low, -40 C, 0.81 V | 72.6 deg | tt_passive_low, -40 C, 0.81 V |
+| `ugbw` | at least 150 kHz | 175.8 kHz | tt_passive_high, 85 C, 0.99 V | 175.1 kHz | tt_passive_high, 85 C, 0.99 V |
+| `phase_margin` | at least 50 deg | 54.5 deg | tt_passive_low, -40 C, 0.81 V | 72.6 deg | tt_passive_low, -40 C, 0.81 V |
 | `supply_current` | at most 1.5 uA | 1.32 uA | fs, 85 C, 0.99 V | 1.33 uA | fs, 85 C, 0.99 V |
-| `offset_sigma` | at most 3 mV | 1.53 mV | tt, 40 samples | 1.31 mV | tt, 40 samples |
+| `offset_sigma` | at most 3 mV | 1.22 mV | tt, 40 samples | 1.31 mV | tt, 40 samples |
 | `cmrr` | at least 70 dB | 83.7 dB | fs, -40 C, 0.99 V | 83.8 dB | fs, -40 C, 0.99 V |
 | `psrr` (stretch) | at least 70 dB | 64.5 dB, missed | fs, -40 C, 0.81 V | 63.5 dB, missed | fs, -40 C, 0.81 V |
 | `noise_1k` (stretch) | at most 300 nV/rtHz | 216.8 nV/rtHz | fs, 85 C, 0.99 V | 216.8 nV/rtHz | fs, 85 C, 0.99 V |
-| `area` (stretch) | at most 20,000 um2 | 30,499 um2, missed | bounding box | | |
+| `area` (stretch) | at most 20,000 um2 | 31,354 um2, missed | bounding box | | |
 
-The phase margin is the row that extraction moves. With CC1 at two of the eleven MiM units, as first sized, the wiring at N1 cut it to 20 degrees at ss, -40 C and 0.81 V. CC1 now takes three units and CC2 eight, which keeps the margin above 60 degrees on the schematic with up to 120 fF added at N1. `doc/studies/compensation_split.rst` gives the figures. The slew rows have no bench yet.
+The offset samples differ between the two runs, since the extracted devices are numbered in another order and draw other mismatch values. The phase margin is the row that extraction moves, and it is met by 4.5 degrees. With CC1 at two of the eleven MiM units, as first sized, the wiring at N1 cut it to 20 degrees at ss, -40 C and 0.81 V. CC1 now takes three units and CC2 eight, which keeps the margin above 60 degrees on the schematic with up to 120 fF added at N1. `doc/studies/compensation_split.rst` gives the figures. The slew rows have no bench yet.
 
 The area is that of the bounding box. The cells alone take about 19,600 um2, so the stretch row can't be met by placement. The MiM array spends 35 units of area on 11 units of capacitance, and the output load and fold sources leave much of their n-well empty beside their upper rows.
 
-The planted fault `input_upper_as_lower` costs 1 dB at most on the schematic and passes the gain row. `doc/studies/input_upper_as_lower.rst` gives the figures and the variants that were tried.
+The planted fault `input_upper_as_lower` costs 1 dB at most on the schematic and passes the gain row. After extraction its least gain is 100.7 dB against 101.3 dB without it, at fs, 85 C and 0.81 V, so it stays on the list of open items. `doc/studies/input_upper_as_lower.rst` gives the schematic's figures and the variants that were tried.
 
 ## Set-up and use
 
@@ -161,9 +161,9 @@ The bare ring samples can't pass signoff's LVS, which refuses a cell with no dev
 
 ### Op-amp
 
-`signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl`. The supplies' 4,600 such elements made each ac run about five times slower, which would have taken CI past its hour. `doc/studies/supply_wiring.tcl` runs the ac bench on both netlists at ss, -40 C and 0.81 V and writes *The ac bench with and without the supplies' wiring*, where every figure agrees within 0.2 %. The study needs a built extraction and is not part of `make test`. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
+`signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl`. The supplies' 4,600 such elements made each ac run about five times slower, which would have taken CI past its hour. `doc/studies/supply_wiring.tcl` runs the ac bench on both netlists at ss, -40 C and 0.81 V and writes *The ac bench with and without the supplies' wiring*, where every figure agrees within 0.3 %. The study needs a built extraction and is not part of `make test`. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
 
-Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units of CC1 and CC2 to a tenth of their area and must fail the phase margin. `mirror_short_lvs` and `mirror_short_gain` take the mirror's output pin N1 onto the route of MD and must fail LVS and the DC gain. `input_upper_as_lower` makes the input pair's upper devices equal to the lower ones and is meant to fail the DC gain.
+Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units of CC1 and CC2 to a tenth of their area and must fail the phase margin. `mirror_short_lvs` and `mirror_short_gain` take the mirror's output pin N1 onto the route of MD and must fail LVS and the DC gain. signoff simulates a project's own extraction only when it matches the schematic, which a short never does, so the build of `mirror_short_gain` drops the extracted path from the configuration in the fault's copy, and its row runs on signoff's own extraction. `input_upper_as_lower` makes the input pair's upper devices equal to the lower ones and is meant to fail the DC gain, but it does not (see Results after extraction). `tests/faults.test` checks that every patch still applies to the tree without fuzz.
 
 ## Layout of the repository
 
