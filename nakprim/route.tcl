@@ -1,10 +1,4 @@
-# Placement and routing of a block made of primitive cells
-#
-# Cells sit in rows. Between two rows runs a channel with one metal2 track
-# for each net that passes. Nets leave a pin through a via stack and go to a
-# channel on metal3 (metal4 from a MiM top plate), and climb from channel to
-# channel on metal3 risers. Supplies join through metal1 plates and bridges
-# between the guard rings. All lengths are in nanometres.
+# Placement and routing of a block made of primitive cells, in nanometres
 
 namespace eval ::nakprim {}
 
@@ -175,8 +169,9 @@ proc ::nakprim::cell_view {cell} {
 
 # Placement
 #
-# Rows are stacked from the top down with a channel below each. A cell sits
-# on its row's floor, or hangs from the row's top when it spans more rows.
+# Rows are stacked from the top down with a channel below each, which holds
+# one metal2 track for each net that passes. A cell sits on its row's floor,
+# or hangs from the row's top when it spans more rows.
 proc ::nakprim::place_cells {spec views} {
     set gap [rule route.gap]
     set instances [dict create]

@@ -1,9 +1,8 @@
 # Join the pieces of supply nets in an extracted netlist
-#
-# signoff names a net's pieces NET__* in an "rc" extraction. Each piece of a
-# supply net named here becomes the net itself, and the wiring resistors and
-# capacitors that then join the net to itself are dropped.
 
+# signoff names a net's pieces NET__* in an "rc" extraction. Each piece of a
+# net named here becomes the net, and the resistors and capacitors that then
+# join the net to itself are dropped.
 proc join_supplies {text nets} {
     set lines {}
     set dropped 0

@@ -1,8 +1,4 @@
 # Placement and routing of nakprim_opamp, read by blocks/opamp/layout.tcl
-#
-# The input pair, the fold sources and the mirror sit on one axis at x = 0.
-# The PMOS cells take the three upper rows, the NMOS cells the two lower ones,
-# and the compensation array hangs beside them between the stages.
 
 rows {P1 P2 P3 N1 N2}
 
@@ -14,6 +10,7 @@ channels {
     N2 {name C5 nets {XM OUT}}
 }
 
+# The input pair, the fold sources and the mirror are centred on x = 0.
 instances {
     load         {cell opamp_output_load   row P1 place {center 40.1}}
     fold         {cell opamp_fold_sources  row P2 place {center 0}}
