@@ -185,6 +185,10 @@ proc ::nakprim::place_cells {spec views} {
             error "nakprim: instance $name: orientation '$orient' is not N or v"
         }
         set span [expr {[dict exists $entry span] ? [dict get $entry span] : 1}]
+        set row [lsearch -exact [dict get $spec rows] [dict get $entry row]]
+        if {$row < 0 || $span < 1 || $row + $span > [llength [dict get $spec rows]]} {
+            error "nakprim: instance $name: row '[dict get $entry row]' with a span of $span is not within the rows [dict get $spec rows]"
+        }
         dict set instances $name [dict create cell $cell row [dict get $entry row] span $span \
             orient $orient x 0 y 0 place [dict get $entry place]]
     }
@@ -249,6 +253,9 @@ proc ::nakprim::place_cells {spec views} {
         }
 
         # The channel below the row
+        if {![dict exists $spec channels $row]} {
+            error "nakprim: row $row has no channel below it"
+        }
         set channel [dict get $spec channels $row]
         set nets [dict get $channel nets]
         set tracks [expr {max(1, [llength $nets])}]
@@ -311,11 +318,12 @@ proc ::nakprim::supply_shapes {spec views instances channels} {
         lassign $item kind net a b
         switch -- $kind {
             plate {
+                if {![dict exists $channels $a]} {
+                    error "nakprim: plate $net: no channel '$a'"
+                }
                 set channel [dict get $channels $a]
                 set above {}
                 set below {}
-                set row_index [lsearch [dict get $spec rows] [dict get $channel row]]
-                set next_row [lindex [dict get $spec rows] $row_index+1]
                 dict for {name instance} $instances {
                     set view [dict get $views [dict get $instance cell]]
                     if {[dict get $view ring_net] ne $net} {

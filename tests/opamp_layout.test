@@ -227,5 +227,23 @@ test opamp-layout-short "a short between two nets of the spec is a routing findi
     expr {[llength $findings] > 0}
 } -result 1
 
+test opamp-layout-unknown-row "an instance in a row that the spec doesn't have is refused" -body {
+    set copy $spec
+    dict set copy instances tail row N3
+    nakprim::assemble $copy [spec_cells $copy]
+} -returnCodes error -match glob -result "*instance tail: row 'N3' with a span of 1 is not within the rows*"
+
+test opamp-layout-span "a cell that hangs below the last row is refused" -body {
+    set copy $spec
+    dict set copy instances compensation span 3
+    nakprim::assemble $copy [spec_cells $copy]
+} -returnCodes error -match glob -result "*instance compensation: row 'N1' with a span of 3*"
+
+test opamp-layout-no-channel "a row without a channel is refused" -body {
+    set copy $spec
+    dict unset copy channels N2
+    nakprim::assemble $copy [spec_cells $copy]
+} -returnCodes error -result "nakprim: row N2 has no channel below it"
+
 file delete -force $scratch
 cleanupTests
