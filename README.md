@@ -84,7 +84,7 @@ Below each row runs a channel with one metal2 track for each net that passes. A 
 
 The ports VDD, VSS, INP, INN, OUT and IBIAS are labelled on metal in the top cell. INP, INN and IBIAS leave at the block's left edge, OUT at its right edge, and VDD and VSS are labelled on a supply strap.
 
-Every built file stays under 50 KB. `build/mag/nakprim_opamp.mag` refers to its subcells in the same folder, and `build/gds/nakprim_opamp.gds` holds the top cell alone with references to its subcells, written by `scripts/gds_top.py` from Magic's full stream. To read the whole hierarchy into Magic, start Magic in `build/mag` and load `nakprim_opamp`, which reads its subcells from there. To merge the GDS files into one stream for a chip, read them all into one KLayout layout, which joins cells by name, and write it out.
+Every built layout, LEF and netlist view stays under 50 KB. `build/mag/nakprim_opamp.mag` refers to its subcells in the same folder, and `build/gds/nakprim_opamp.gds` holds the top cell alone with references to its subcells, written by `scripts/gds_top.py` from Magic's full stream. To read the whole hierarchy into Magic, start Magic in `build/mag` and load `nakprim_opamp`, which reads its subcells from there. To merge the GDS files into one stream for a chip, read them all into one KLayout layout, which joins cells by name, and write it out.
 
 ```
 cd build/mag && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc nakprim_opamp
@@ -101,7 +101,7 @@ $PYTHON_EXE -c "import glob, klayout.db as db; layout = db.Layout(); [layout.rea
 
 The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. Both decks solve with KLU, and the noise run switches back to the default solver, which alone supports noise analysis. `tests/opamp_bench.test` runs both decks on a two-pole behavioural model whose figures are worked out by hand.
 
-`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 63 points in all. The table gives the worst value of each row from that run beside the worst of a run of the same benches on the schematic, made with a private configuration that left the layout out.
+`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 63 points in all. The table gives the worst value of each row from that run, as `.ci/run` made it on a clean clone, beside the worst of a run of the same benches on the schematic, made with a private configuration that left the layout out.
 
 | row | limit | extracted | where | schematic | where |
 |---|---|---|---|---|---|
@@ -161,7 +161,7 @@ The bare ring samples can't pass signoff's LVS, which refuses a cell with no dev
 
 ### Op-amp
 
-`signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl`. The supplies' 4,600 such elements made each ac run about five times slower, which would have taken CI past its hour. `doc/studies/supply_wiring.tcl` runs the ac bench on both netlists at ss, -40 C and 0.81 V and writes *The ac bench with and without the supplies' wiring*, where every figure agrees within 0.3 %. The study needs a built extraction and is not part of `make test`. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
+`signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl`. The supplies' 4,900 or so such elements made each ac run about five times slower, which would have taken CI past its hour. `doc/studies/supply_wiring.tcl` runs the ac bench on both netlists at ss, -40 C and 0.81 V and writes *The ac bench with and without the supplies' wiring*, where every figure agrees within 0.3 %. The study needs a built extraction and is not part of `make test`. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
 
 Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units of CC1 and CC2 to a tenth of their area and must fail the phase margin. `mirror_short_lvs` and `mirror_short_gain` take the mirror's output pin N1 onto the route of MD and must fail LVS and the DC gain. signoff simulates a project's own extraction only when it matches the schematic, which a short never does, so the build of `mirror_short_gain` drops the extracted path from the configuration in the fault's copy, and its row runs on signoff's own extraction. `input_upper_as_lower` makes the input pair's upper devices equal to the lower ones and is meant to fail the DC gain, but it does not (see Results after extraction). `tests/faults.test` checks that every patch still applies to the tree without fuzz.
 
