@@ -106,10 +106,10 @@ proc ::nakprim::rect_gap {a b} {
     expr {round(hypot($dx, $dy))}
 }
 
-proc ::nakprim::rect_contains {outer inner} {
-    lassign $outer ox1 oy1 ox2 oy2
-    lassign $inner ix1 iy1 ix2 iy2
-    expr {$ix1 >= $ox1 && $iy1 >= $oy1 && $ix2 <= $ox2 && $iy2 <= $oy2}
+# Spacing of our metal to a cell's piece. A cell's metal3 may be a MiM plate
+# wider than 3 um, so the wide metal spacing is kept to every metal3 piece.
+proc ::nakprim::piece_spacing {layer} {
+    expr {$layer eq "metal3" ? [rule m3.3d] : [metal_rule $layer spacing]}
 }
 
 proc ::nakprim::place_rect {instance rect} {
@@ -149,7 +149,7 @@ proc ::nakprim::cell_view {cell} {
         set area 0
         foreach rect [expr {[dict exists $metal $layer] ? [dict get $metal $layer] : {}}] {
             lassign $rect a b c d
-            if {[rect_contains $rect [list $x1 $y1 $x2 $y2]] && ($c - $a) * ($d - $b) > $area} {
+            if {[inside [list $x1 $y1 $x2 $y2] $rect] && ($c - $a) * ($d - $b) > $area} {
                 set pin $rect
                 set area [expr {($c - $a) * ($d - $b)}]
             }
@@ -412,7 +412,7 @@ proc ::nakprim::supply_shapes {spec views instances channels} {
 # A pin is left through a via stack up to the riser's metal. The stack goes
 # where its pads keep their spacing to every other piece of the cell that
 # isn't joined to the pin, nearest the wanted place along the pin.
-proc ::nakprim::pin_place {spec views instances reference} {
+proc ::nakprim::pin_place {views instances reference} {
     if {![regexp {^([^.]+)\.(.+)$} $reference - name pin]} {
         error "nakprim: '$reference' is not INSTANCE.PIN"
     }
@@ -427,27 +427,29 @@ proc ::nakprim::pin_place {spec views instances reference} {
     list $instance $view [dict get $view pins $pin]
 }
 
-proc ::nakprim::joined_pieces {view layer pin_layer pin_rect} {
-    set joined {}
+# Pieces of a layer that no via of the cell inside the pin joins to the pin
+proc ::nakprim::foreign_pieces {view layer pin_layer pin_rect} {
+    set pieces [expr {[dict exists $view metal $layer] ? [dict get $view metal $layer] : {}}]
     set via_type [lindex [lsearch -inline -index 0 $::nakprim::kit::vias $pin_layer] 2]
-    if {$via_type eq "" || ![dict exists $view metal $via_type] || ![dict exists $view metal $layer]} {
-        return $joined
+    if {$via_type eq "" || ![dict exists $view metal $via_type]} {
+        return $pieces
     }
+    set joined {}
     foreach via [dict get $view metal $via_type] {
         if {[rect_gap $via $pin_rect] >= 0} {
             continue
         }
-        foreach rect [dict get $view metal $layer] {
+        foreach rect $pieces {
             if {[rect_gap $rect $via] < 0} {
                 lappend joined $rect
             }
         }
     }
-    return $joined
+    lmap rect $pieces {expr {$rect in $joined ? [continue] : $rect}}
 }
 
-proc ::nakprim::pin_access {spec views instances reference target_y preferred} {
-    lassign [pin_place $spec $views $instances $reference] instance view pin
+proc ::nakprim::pin_access {views instances reference target_y preferred} {
+    lassign [pin_place $views $instances $reference] instance view pin
     set layer [dict get $pin layer]
     set rect [dict get $pin rect]
     set riser [expr {$layer eq "metal4" ? "metal4" : "metal3"}]
@@ -482,7 +484,7 @@ proc ::nakprim::pin_access {spec views instances reference target_y preferred} {
     set places {}
     foreach via $cell_vias {
         lassign $via vx1 vy1 vx2 vy2
-        if {[rect_contains $rect $via]} {
+        if {[inside $via $rect]} {
             set vx [expr {($vx1 + $vx2) / 2}]
             lappend places [list [expr {abs($vx - $want)}] $vx [expr {($vy1 + $vy2) / 2}]]
         }
@@ -497,6 +499,13 @@ proc ::nakprim::pin_access {spec views instances reference target_y preferred} {
     }
     set places [lmap entry [lsort -integer -index 0 $places] {lrange $entry 1 2}]
     set via_spacing [expr {$via_type eq "" ? 0 : [rule $gap_rule]}]
+    set foreign [dict create]
+    foreach shape [via_stack 0 0 $layer $riser $axis] {
+        set pad_layer [lindex $shape 1]
+        if {$pad_layer ne $layer && [dict exists $::nakprim::kit::metals $pad_layer]} {
+            dict set foreign $pad_layer [foreign_pieces $view $pad_layer $layer $rect]
+        }
+    }
 
     # The pads above the pin must clear the cell's other pieces.
     foreach place $places {
@@ -512,16 +521,12 @@ proc ::nakprim::pin_access {spec views instances reference target_y preferred} {
         }
         foreach shape [expr {$clear ? $stack : {}}] {
             set pad_layer [lindex $shape 1]
-            if {$pad_layer eq $layer || ![dict exists $::nakprim::kit::metals $pad_layer]} {
+            if {![dict exists $foreign $pad_layer]} {
                 continue
             }
             set pad [lrange $shape 2 5]
-            set joined [joined_pieces $view $pad_layer $layer $rect]
-            set spacing [expr {$pad_layer eq "metal3" ? [rule m3.3d] : [metal_rule $pad_layer spacing]}]
-            foreach piece [expr {[dict exists $view metal $pad_layer] ? [dict get $view metal $pad_layer] : {}}] {
-                if {$piece in $joined} {
-                    continue
-                }
+            set spacing [piece_spacing $pad_layer]
+            foreach piece [dict get $foreign $pad_layer] {
                 if {[rect_gap $pad $piece] < $spacing} {
                     set clear 0
                     break
@@ -564,7 +569,7 @@ proc ::nakprim::run_place {instances views place} {
 # {port CHANNEL left|right} takes the net's track to the block's edge and
 # labels it there. X is in um. Each shape is kept with its net, and with the
 # instance whose pin it reaches, for the spacing check.
-proc ::nakprim::route_net {spec views instances channels net items edges} {
+proc ::nakprim::route_net {views instances channels net items edges} {
     set riser_width [rule route.riser]
     set shapes {}
     set ends [dict create]
@@ -575,7 +580,7 @@ proc ::nakprim::route_net {spec views instances channels net items edges} {
             pin {
                 lassign $item - reference channel x
                 set y [track_y $channels $channel $net]
-                set access [pin_access $spec $views $instances $reference $y $x]
+                set access [pin_access $views $instances $reference $y $x]
                 set x [dict get $access x]
                 set riser [dict get $access riser]
                 set name [lindex [split $reference .] 0]
@@ -704,7 +709,7 @@ proc ::nakprim::route_findings {shapes views instances owned} {
             if {$piece_layer ne $layer || $piece_net eq $net || ($owner ne "" && $owner eq $piece_owner)} {
                 continue
             }
-            set wide [expr {$layer eq "metal3" ? [rule m3.3d] : $spacing}]
+            set wide [piece_spacing $layer]
             if {[rect_gap $rect $piece_rect] < $wide} {
                 set what [expr {$piece_net eq "" ? "a piece" : "the $piece_net pin"}]
                 lappend findings "$layer of $net comes within [expr {$wide / 1000.0}] um of $what of $piece_owner near ([expr {[lindex $rect 0] / 1000.0}], [expr {[lindex $rect 1] / 1000.0}]) um"
@@ -744,7 +749,7 @@ proc ::nakprim::assemble {spec cells} {
     set owned [dict create]
     set labels [dict create]
     dict for {net items} [dict get $spec nets] {
-        lassign [route_net $spec $views $instances $channels $net $items $edges] net_shapes net_owned label
+        lassign [route_net $views $instances $channels $net $items $edges] net_shapes net_owned label
         lappend tagged {*}$net_shapes
         set owned [dict merge $owned $net_owned]
         if {$label ne ""} {

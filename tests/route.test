@@ -125,19 +125,19 @@ set views [dict create opamp_tail [nakprim::cell_view $tail] opamp_compensation 
 set instances [dict create tail [dict create cell opamp_tail x 0 y 0 orient N]]
 
 test route-pin-unknown "a route to a pin that the cell doesn't have is refused" -body {
-    nakprim::pin_access {} $views $instances tail.XA -10000 ""
+    nakprim::pin_access $views $instances tail.XA -10000 ""
 } -returnCodes error -match glob -result "*cell opamp_tail has no pin 'XA' (tail.XA)*"
 
 test route-pin-no-instance "a route to an instance that isn't placed is refused" -body {
-    nakprim::pin_access {} $views $instances mirror.MD -10000 ""
+    nakprim::pin_access $views $instances mirror.MD -10000 ""
 } -returnCodes error -match glob -result "*no instance 'mirror'*"
 
 test route-pin-reference "a pin reference without a dot is refused" -body {
-    nakprim::pin_access {} $views $instances TAIL -10000 ""
+    nakprim::pin_access $views $instances TAIL -10000 ""
 } -returnCodes error -match glob -result "*'TAIL' is not INSTANCE.PIN*"
 
 test route-pin-inside "the access lies on the pin, nearest the wanted place" -body {
-    set access [nakprim::pin_access {} $views $instances tail.TAIL -10000 5]
+    set access [nakprim::pin_access $views $instances tail.TAIL -10000 5]
     set pin [dict get $views opamp_tail pins TAIL rect]
     lassign $pin x1 y1 x2 y2
     list [expr {[dict get $access x] >= $x1 && [dict get $access x] <= $x2 && [dict get $access y] >= $y1 && [dict get $access y] <= $y2}] \

@@ -367,6 +367,15 @@ proc ::nakprim::sizing::window_reasons {gain drains celsius} {
     return $reasons
 }
 
+# A bench deck of benches/ on a netlist at one point, for the studies. The
+# bench's title line gives way to the sizing header, and extra lines go in
+# before the bench's own.
+proc ::nakprim::sizing::bench_deck {bench title netlist section celsius supply {extra ""}} {
+    set deck [header $title $section $celsius]
+    append deck ".param vdd=$supply\n.include [file normalize $netlist]\n$extra"
+    append deck [join [lrange [split $bench \n] 1 end] \n]
+}
+
 # Loop gain at 1 Hz, as the ac bench reads it, and at 1 mHz, below the dominant pole
 proc ::nakprim::sizing::gain_deck {netlist section celsius supply} {
     set deck [opamp_prelude $netlist $section $celsius $supply]

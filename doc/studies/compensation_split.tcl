@@ -35,15 +35,6 @@ proc ::nakprim::split::netlist {text cc1 cc2} {
     join $lines \n
 }
 
-# The ac bench, with a bench capacitor from N1 to ground
-proc ::nakprim::split::deck {bench netlist corner celsius supply added} {
-    set body [join [lrange [split $bench \n] 1 end] \n]
-    set deck [::nakprim::sizing::header "ac bench with ${added} fF at N1" $corner $celsius]
-    append deck ".param vdd=$supply\n.include [file normalize $netlist]\n"
-    append deck "cstudy xdut.n1 0 ${added}f\n"
-    append deck $body
-}
-
 proc ::nakprim::split::main {} {
     variable splits
     variable added_ff
@@ -69,7 +60,8 @@ proc ::nakprim::split::main {} {
                 foreach celsius $temperatures {
                     foreach supply $supplies {
                         dict set jobs ${cc1}_${cc2}_${added}_${corner}_${celsius}_$supply \
-                            [deck $bench $path $corner $celsius $supply $added]
+                            [::nakprim::sizing::bench_deck $bench "ac bench with ${added} fF at N1" \
+                                $path $corner $celsius $supply "cstudy xdut.n1 0 ${added}f\n"]
                     }
                 }
             }

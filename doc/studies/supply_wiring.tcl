@@ -18,7 +18,6 @@ proc ::nakprim::supply::main {} {
     file delete -force $build
     file mkdir $build
     set bench [::nakprim::read_text [file join $root benches ac.sp] bench]
-    set body [join [lrange [split $bench \n] 1 end] \n]
     lassign $point corner celsius supply
 
     set jobs [dict create]
@@ -27,9 +26,8 @@ proc ::nakprim::supply::main {} {
         if {![file exists $path]} {
             error "supply: $path: no such netlist, run make pex first"
         }
-        set deck [::nakprim::sizing::header "ac bench on the $name extraction" $corner $celsius]
-        append deck ".param vdd=$supply\n.include $path\n$body"
-        dict set jobs $name $deck
+        dict set jobs $name [::nakprim::sizing::bench_deck $bench "ac bench on the $name extraction" \
+            $path $corner $celsius $supply]
     }
     set results [::nakprim::sizing::run_decks $build $jobs 2]
 
