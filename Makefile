@@ -13,7 +13,7 @@ OPAMP_PARTS := $(filter opamp_%,$(NAMES))
 BLOCKS := nakprim_opamp
 PACKAGE := $(wildcard nakprim/*.tcl nakprim/kit/*.tcl)
 
-.PHONY: all cells layout netlists lef pex check test signoff sizing fixtures pictures clean
+.PHONY: all cells layout netlists lef pex check test signoff sizing crossings fixtures pictures clean
 .DELETE_ON_ERROR:
 
 all: layout netlists lef pex check signoff
@@ -80,6 +80,11 @@ signoff: layout netlists lef pex
 sizing:
 	$(TCLSH) blocks/opamp/sizing.tcl -workers $(WORKERS)
 	$(TCLSH) doc/studies/fault_variants.tcl
+
+# The crossing study, outside CI: the benches at every crossing of process, passives,
+# temperature and supply, on the extracted netlists, a few minutes on WORKERS cores.
+crossings: cells netlists pex
+	$(TCLSH) doc/studies/crossings.tcl -workers $(WORKERS)
 
 # The paper's comparison table, copied from the shared reference copy
 fixtures:

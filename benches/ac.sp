@@ -81,6 +81,43 @@ if ac2.crossings > 0
 end
 print ugbw_khz phase_margin_deg
 
+* gain margin, where the phase of the coarse sweep first reaches -180 degrees,
+* found again on a fine sweep around it. The fine sweep starts where the phase is
+* still above -180 degrees, so its phase unwrapped from the first point is on the
+* coarse branch. Its vectors live in ac2, the coarse plot, for the same reason as above.
+setplot ac2
+let phase_crossings = 0
+if vecmin(t_phase) < -180
+  let phase_crossings = 1
+end
+let turn_low_hz = 1
+let turn_high_hz = 2
+if phase_crossings > 0
+  meas ac coarse_turn_hz when t_phase=-180 fall=1
+  let turn_low_hz = coarse_turn_hz/1.3
+  let turn_high_hz = coarse_turn_hz*1.3
+end
+set low = "$&turn_low_hz"
+set high = "$&turn_high_hz"
+alter iprobe acmag = 0
+alter vprobe acmag = 1
+ac lin 27 $low $high
+let turn_tv = -v(out)/v(inn)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac lin 27 $low $high
+let turn_share = i(vprobe)
+let turn_t = (ac5.turn_tv*turn_share + turn_share - 1)/(ac5.turn_tv*(1 - turn_share) + 2 - turn_share)
+let turn_db = db(turn_t)
+let turn_phase = 180/pi*cph(turn_t)
+if ac2.phase_crossings > 0
+  meas ac turn_gain_db find turn_db when turn_phase=-180 fall=1
+  let gain_margin_db = -turn_gain_db
+  print gain_margin_db
+else
+  echo "gain_margin: none, the loop phase stays above -180 degrees up to 100 MHz"
+end
+
 * CMRR, the same ac source at INP and in series with INN
 alter iprobe acmag = 0
 alter vprobe acmag = 1

@@ -5,11 +5,12 @@ source [file join $root blocks opamp sizing.tcl]
 # Two-pole op-amp model
 # A0 = 1e-4 S * 1e8 Ohm = 1e4 (80 dB), poles at 10 Hz and 1 MHz. The supply and INP each
 # reach N1 through 1e-9 S, a gain of 0.1, which sets PSRR and CMRR to (1 + A0)/0.1.
-# The bias port and the supply draw 0.1 uA and 0.1 uA.
-proc model {gain offset {second_c 15.915n}} {
+# The bias port and the supply draw 0.1 uA and 0.1 uA. A third pole is left at about
+# 1e13 Hz unless its capacitor is given.
+proc model {gain offset {second_c 15.915n} {third_c 1.6e-15}} {
     set first_r [expr {$gain/1e-4}]
     set first_c [expr {1.0/(2*acos(-1)*10*$first_r)}]
-    return [string map [list @r $first_r @c $first_c @offset $offset @second $second_c] {
+    return [string map [list @r $first_r @c $first_c @offset $offset @second $second_c @third $third_c] {
 .subckt nakprim_opamp VDD VSS INP INN OUT IBIAS
 rbias IBIAS VSS 8meg
 rsupply VDD VSS 9meg
@@ -22,16 +23,19 @@ cfirst n1 VSS @c
 ebuffer n2 VSS n1 VSS 1
 rsecond n2 n3 10
 csecond n3 VSS @second
-eoutput OUT VSS n3 VSS 1
+ethird n4 VSS n3 VSS 1
+rthird n4 n5 10
+cthird n5 VSS @third
+eoutput OUT VSS n5 VSS 1
 .ends
 }]
 }
 
 # A bench deck with the model in place of the kit, at 0.9 V
-proc run_bench {name bench gain offset {second_c 15.915n}} {
+proc run_bench {name bench gain offset {second_c 15.915n} {third_c 1.6e-15}} {
     set text [string map {"{vdd}" 0.9 "{0.55 + 0}" 0.55} [read_file [file join $::root benches $bench.sp]]]
     set lines [split $text \n]
-    set deck [join [concat [lrange $lines 0 0] [list [model $gain $offset $second_c]] [lrange $lines 1 end]] \n]
+    set deck [join [concat [lrange $lines 0 0] [list [model $gain $offset $second_c $third_c]] [lrange $lines 1 end]] \n]
     dict get [nakprim::sizing::run_decks [file join $::scratch $name] [dict create $bench $deck] 1] $bench
 }
 
@@ -68,6 +72,23 @@ test bench-rejection "CMRR and PSRR at 10 Hz are 100 dB" -body {
 # sqrt(4 k T / 1e8) / 1e-4 at 27 C is 0.1287 nV/rtHz, from the first resistor alone.
 test bench-noise "the input-referred noise is that of the first resistor" -body {
     close_to [dict get $figures noise_1k_nv] 0.1287 0.005
+} -result 1
+
+test bench-no-phase-crossing "a loop whose phase stays above -180 degrees prints no gain margin and says so" -body {
+    list [dict exists $figures gain_margin_db] [string match "*gain_margin: none*" [read_file [file join $::scratch normal ac run.log]]]
+} -result {0 1}
+
+# Poles at 10 Hz and twice at 1.5 MHz: the phase reaches -180 degrees at 1.5 MHz, where
+# |T| = 1e4 (10/1.5e6)/2 = 1/30, a gain margin of 20 log10(30) = 29.54 dB.
+test bench-gain-margin "with two poles at 1.5 MHz the gain margin is 29.54 dB" -body {
+    set third [run_bench third ac 1e4 0 10.610n 10.610n]
+    close_to [dict get $third gain_margin_db] 29.54 0.1
+} -result 1
+
+# The same loop with the poles at 3 MHz has 6.02 dB more margin, which a swapped sense would turn into less.
+test bench-gain-margin-wider "poles at 3 MHz give 35.56 dB of gain margin" -body {
+    set third [run_bench wider ac 1e4 0 5.305n 5.305n]
+    close_to [dict get $third gain_margin_db] 35.56 0.1
 } -result 1
 
 test bench-no-crossing "a loop gain under 0 dB prints 0 kHz and -180 degrees" -body {

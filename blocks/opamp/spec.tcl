@@ -27,6 +27,14 @@ namespace eval ::nakprim::spec {
         offset_sigma    {figure offset.offset_mv max 2 unit mV statistic sigma}
     }
 
+    # Stability targets at every locked point and every crossing
+    # The floorplan work will move the wiring at N1 again, so the phase margin keeps
+    # 5 degrees above the specification's row. The gain margin has no row of its own.
+    variable stability {
+        phase_margin {figure ac.phase_margin_deg min 55 unit deg}
+        gain_margin  {figure ac.gain_margin_db min 10 unit dB}
+    }
+
     variable compared {figure unit stretch statistic samples}
 }
 

@@ -41,7 +41,7 @@ A device row is one diffusion strip crossed by poly fingers at a pitch of L + 0.
 
 The upper devices of composites, whose sources are separate internal nodes, have a row each, side by side below the shared rows. Under common centroid each is split into two halves in ABBA order. Nets on more than one row are joined by metal2 stubs down to metal1 rails under the rows, and the top row's source is tied to the ring when it is the ring's net.
 
-GDS is written with Magic's default contact output, cut by cut. Diffusion and tap contacts are therefore spread up to 6 um apart, which keeps every built file under 50 KB. At nanoampere currents their resistance does not matter.
+GDS is written with Magic's default contact output, cut by cut. Diffusion and tap contacts are therefore spread up to 6 um apart, which keeps every built layout under 50 KB. At nanoampere currents their resistance does not matter.
 
 ### Layout checks
 
@@ -84,7 +84,7 @@ Below each row runs a channel with one metal2 track for each net that passes. A 
 
 The ports VDD, VSS, INP, INN, OUT and IBIAS are labelled on metal in the top cell. INP, INN and IBIAS leave at the block's left edge, OUT at its right edge, and VDD and VSS are labelled on a supply strap.
 
-Every built layout, LEF and netlist view stays under 50 KB. `build/mag/nakprim_opamp.mag` refers to its subcells in the same folder, and `build/gds/nakprim_opamp.gds` holds the top cell alone with references to its subcells, written by `scripts/gds_top.py` from Magic's full stream. To read the whole hierarchy into Magic, start Magic in `build/mag` and load `nakprim_opamp`, which reads its subcells from there. To merge the GDS files into one stream for a chip, read them all into one KLayout layout, which joins cells by name, and write it out.
+Every built layout, LEF and symbol netlist stays under 50 KB, but the specification's limit is not yet met for the extracted netlists. The op-amp's extracted netlist, `build/pex/nakprim_opamp.spice`, is one flat file of about 225 KB, and `make check` looks only at `build/mag`, `build/gds`, `build/netlist` and `build/lef`, so it does not see that file. The op-amp has no symbol netlist in `build/netlist` yet. Both stay open in `signoff/pending`. `build/mag/nakprim_opamp.mag` refers to its subcells in the same folder, and `build/gds/nakprim_opamp.gds` holds the top cell alone with references to its subcells, written by `scripts/gds_top.py` from Magic's full stream. To read the whole hierarchy into Magic, start Magic in `build/mag` and load `nakprim_opamp`, which reads its subcells from there. To merge the GDS files into one stream for a chip, read them all into one KLayout layout, which joins cells by name, and write it out.
 
 ```
 cd build/mag && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc nakprim_opamp
@@ -132,7 +132,7 @@ The project needs Magic, netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib an
 
 The last line of `signoff run` gives the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `.ci/run` prints.
 
-Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every built file), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
+Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every file in `build/mag`, `build/gds`, `build/netlist` and `build/lef`), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
 
 ## Sign-off
 
