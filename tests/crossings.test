@@ -214,5 +214,30 @@ test crossings-pair-bound "the pair's sigma is judged against its row" -body {
     nakprim::crossings::verdict 2.01 [dict get [nakprim::crossings::bounds pair_mc] offset_mv_sigma]
 } -result {limit missed}
 
+# signoff sim in a run, through a stand-in on PATH that prints the given text and exits 1
+proc fake_signoff {text} {
+    set bin [file join $::scratch bin]
+    file mkdir $bin
+    set script [write_file [file join $bin signoff] "#!/bin/sh\ncat <<'END'\n$text\nEND\nexit 1\n"]
+    file attributes $script -permissions 0755
+    set ::env(PATH) "$bin:$::env(PATH)"
+}
+
+test crossings-run-missed-row "a run whose rows miss but which finishes is taken" -body {
+    set saved $::env(PATH)
+    fake_signoff "row phase_margin, missed: 49.66 deg\nNot a sign-off. Extracted netlists; runs in x"
+    set status [catch {nakprim::crossings::simulate ac [file join $::scratch run_missed] 2} result]
+    set ::env(PATH) $saved
+    list $status [string match "signoff sim doc/studies/crossings_opamp.toml ac -j 2 *" $result]
+} -result {0 1}
+
+test crossings-run-crash "a run that stops before its closing line fails" -body {
+    set saved $::env(PATH)
+    fake_signoff "Traceback (most recent call last):\nKeyError: 'corner'"
+    set status [catch {nakprim::crossings::simulate ac [file join $::scratch run_crash] 2} result]
+    set ::env(PATH) $saved
+    list $status $result
+} -result {1 {crossings: ac: signoff sim did not finish: KeyError: 'corner'}}
+
 file delete -force $scratch
 cleanupTests

@@ -398,6 +398,7 @@ proc ::nakprim::crossings::simulate {study out workers} {
     # signoff sim exits 1 when a row misses, which the table shows, so a run counts
     # as whole by its closing line, and each point's log is read again afterwards.
     catch {exec {*}$command 2>@1} output
+    regsub {\n?child process exited abnormally$} $output {} output
     set last [lindex [split [string trim $output] \n] end]
     if {![string match "Not a sign-off.*" $last]} {
         error "crossings: $study: signoff sim did not finish: $last"
