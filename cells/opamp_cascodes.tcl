@@ -6,6 +6,6 @@ pattern common_centroid
 dummies 1
 ring ntap
 devices {
-    M5 {w 12 l 1 fingers 16 m 1 nets {d MD g VBPC s XA}}
-    M6 {w 12 l 1 fingers 16 m 1 nets {d N1 g VBPC s XB}}
+    M5 {w 12 l 0.5 fingers 12 m 1 nets {d MD g VBPC s XA}}
+    M6 {w 12 l 0.5 fingers 12 m 1 nets {d N1 g VBPC s XB}}
 }

@@ -7,11 +7,11 @@ dummies 1
 ring ntap
 devices {
     M3 {
-        lower {w 12 l 6 fingers 8 m 1 nets {d X3 g VBP s VDD}}
-        upper {w 12 l 1.2 fingers 8 m 1 nets {d XA g VBP s X3}}
+        lower {w 12 l 5 fingers 8 m 1 nets {d X3 g VBP s VDD}}
+        upper {w 12 l 1 fingers 8 m 1 nets {d XA g VBP s X3}}
     }
     M4 {
-        lower {w 12 l 6 fingers 8 m 1 nets {d X4 g VBP s VDD}}
-        upper {w 12 l 1.2 fingers 8 m 1 nets {d XB g VBP s X4}}
+        lower {w 12 l 5 fingers 8 m 1 nets {d X4 g VBP s VDD}}
+        upper {w 12 l 1 fingers 8 m 1 nets {d XB g VBP s X4}}
     }
 }

@@ -222,7 +222,7 @@ test opamp-layout-missing "a missing netlist fails" -body {
 
 test opamp-layout-short "a short between two nets of the spec is a routing finding" -body {
     set copy $spec
-    dict set copy nets MD [concat [dict get $copy nets MD] {{run 35 C3 C4}}]
+    dict set copy nets MD [concat [dict get $copy nets MD] {{run 23 C3 C4}}]
     set findings [dict get [nakprim::assemble $copy [spec_cells $copy]] findings]
     expr {[llength $findings] > 0}
 } -result 1

@@ -11,8 +11,9 @@ proc chosen {} {
     if {![regexp {takes (\d+) units for CC1 and (\d+) for CC2} [read_file $::report] - cc1 cc2]} {
         error "the sizing report gives no MiM units"
     }
-    dict set sizes CC1 [list type mim w 10 l 10 fingers $cc1]
-    dict set sizes CC2 [list type mim w 10 l 10 fingers $cc2]
+    set unit $nakprim::sizing::capacitor_unit
+    dict set sizes CC1 [list type mim w [dict get $unit w] l [dict get $unit l] fingers $cc1]
+    dict set sizes CC2 [list type mim w [dict get $unit w] l [dict get $unit l] fingers $cc2]
     return $sizes
 }
 
@@ -58,7 +59,7 @@ test sizing-area-rule "the area rules of the lower devices hold" -body {
         lappend areas [expr {[dict get $size w]*[dict get $size l]*[dict get $size fingers]}]
     }
     set areas
-} -result {40 576 90.0}
+} -result {40 480 90.0}
 
 test sizing-area-refused "a lower device under its area rule is refused" -body {
     set saved $nakprim::sizing::groups
@@ -104,12 +105,15 @@ test sizing-crossing-none "a zero under the gain-bandwidth product leaves no cro
     nakprim::sizing::crossing 2.906e-6 1e-12 300e3
 } -result Inf
 
-# With 0.2 pF units, 12 units (3 and 9) cross at 253.1 kHz, over the 250 kHz target, and
-# 13 units (3 and 10) at 237.5 kHz, under it.
-test sizing-units-hand "the most units that still cross over 250 kHz are 3 for CC1 and 9 for CC2" -body {
-    set units [nakprim::sizing::capacitor_units 2.906e-6 0.2e-12 0.93 3.866e-6]
-    list [dict get $units CC1] [dict get $units CC2] [close_to [dict get $units crossing] 253.1e3 0.002]
-} -result {3 9 1}
+# With 0.2 pF units, a CC1 share of 2/11 and 5.80 uS of source transconductance in the
+# cascodes, 12 units (2 and 10) have C_eff = 0.2 pF (2 + 0.93 x 10) = 2.26 pF,
+# g_m1 / 2 pi C_eff = 204.6 kHz and a zero of CC2 at 5.80 uS / (2 pi 2.0 pF) = 461.5 kHz, so
+# they cross at 204.6 / sqrt(1 - (204.6/461.5)^2) = 228.3 kHz, over the 220 kHz target.
+# 13 units (2 and 11) cross at 211.8 kHz, under it.
+test sizing-units-hand "the most units that still cross over 220 kHz are 2 for CC1 and 10 for CC2" -body {
+    set units [nakprim::sizing::capacitor_units 2.906e-6 0.2e-12 0.93 5.80e-6]
+    list [dict get $units CC1] [dict get $units CC2] [close_to [dict get $units crossing] 228.3e3 0.002]
+} -result {2 10 1}
 
 test sizing-units-none "a target that no unit count meets is refused" -body {
     set saved $nakprim::sizing::ugbw_target

@@ -29,9 +29,9 @@ XMB2U_4 VBP VBP XB2 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 
 * Cascode bias, 50 nA into a PMOS composite diode of small W/L
 XMB3_1 VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
-XMB4L_1 XB4 VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=20
-XMB4L_2 XB4 VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=20
-XMB4U_1 VBPC VBPC XB4 VDD sky130_fd_pr__pfet_01v8_lvt w=5.25 l=1
+XMB4L_1 XB4 VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=10
+XMB4L_2 XB4 VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=10
+XMB4U_1 VBPC VBPC XB4 VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=1
 
 * Tail
 XMT_1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
@@ -98,110 +98,86 @@ XM2U_19 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM2U_20 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 
 * Fold sources
-XM3L_1 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM3L_2 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM3L_3 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM3L_4 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM3L_5 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM3L_6 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM3L_7 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM3L_8 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM3U_1 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM3U_2 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM3U_3 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM3U_4 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM3U_5 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM3U_6 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM3U_7 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM3U_8 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM4L_1 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM4L_2 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM4L_3 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM4L_4 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM4L_5 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM4L_6 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM4L_7 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM4L_8 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM4U_1 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM4U_2 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM4U_3 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM4U_4 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM4U_5 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM4U_6 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM4U_7 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM4U_8 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
+XM3L_1 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM3L_2 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM3L_3 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM3L_4 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM3L_5 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM3L_6 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM3L_7 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM3L_8 X3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM3U_1 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM3U_2 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM3U_3 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM3U_4 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM3U_5 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM3U_6 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM3U_7 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM3U_8 XA VBP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM4L_1 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM4L_2 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM4L_3 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM4L_4 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM4L_5 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM4L_6 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM4L_7 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM4L_8 X4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=5
+XM4U_1 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM4U_2 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM4U_3 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM4U_4 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM4U_5 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM4U_6 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM4U_7 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM4U_8 XB VBP X4 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
 
 * Folded cascodes
-XM5_1 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_2 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_3 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_4 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_5 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_6 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_7 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_8 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_9 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_10 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_11 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_12 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_13 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_14 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_15 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM5_16 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_1 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_2 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_3 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_4 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_5 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_6 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_7 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_8 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_9 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_10 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_11 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_12 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_13 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_14 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_15 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
-XM6_16 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+XM5_1 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_2 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_3 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_4 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_5 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_6 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_7 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_8 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_9 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_10 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_11 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM5_12 MD VBPC XA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_1 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_2 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_3 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_4 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_5 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_6 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_7 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_8 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_9 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_10 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_11 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+XM6_12 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
 
 * First-stage mirror
 XM7L_1 X7 MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=6
 XM7L_2 X7 MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=6
-XM7U_1 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_2 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_3 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_4 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_5 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_6 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_7 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_8 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_9 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_10 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_11 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_12 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_13 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_14 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_15 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM7U_16 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
+XM7U_1 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM7U_2 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM7U_3 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM7U_4 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM7U_5 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM7U_6 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM7U_7 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM7U_8 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
 XM8L_1 XM MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=6
 XM8L_2 XM MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=6
-XM8U_1 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_2 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_3 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_4 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_5 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_6 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_7 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_8 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_9 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_10 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_11 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_12 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_13 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_14 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_15 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-XM8U_16 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2
+XM8U_1 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM8U_2 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM8U_3 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM8U_4 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM8U_5 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM8U_6 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM8U_7 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
+XM8U_8 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
 
 * Output driver
 XM9L_1 X9 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1
@@ -240,10 +216,6 @@ XM10L_17 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XM10L_18 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XM10L_19 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XM10L_20 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM10L_21 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM10L_22 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM10L_23 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
-XM10L_24 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XM10U_1 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_2 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_3 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
@@ -264,23 +236,19 @@ XM10U_17 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_18 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_19 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_20 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM10U_21 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM10U_22 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM10U_23 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
-XM10U_24 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 
-* Compensation, 10 x 10 um MiM units with the top plate at the fold node side
+* Compensation, 10.35 x 10.35 um MiM units with the top plate at the fold node side
 * and the bottom plate, with its substrate capacitance, at OUT
-XCC1_1 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC1_2 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC1_3 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2_1 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2_2 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2_3 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2_4 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2_5 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2_6 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2_7 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2_8 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCC1_1 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC1_2 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC2_1 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC2_2 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC2_3 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC2_4 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC2_5 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC2_6 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC2_7 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC2_8 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC2_9 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
 
 .ends nakprim_opamp

@@ -22,7 +22,7 @@ instances {
     tail         {cell opamp_tail          row N1 place {after input_pair}}
     mirror       {cell opamp_mirror        row N2 place {center 0}}
     driver       {cell opamp_output_driver row N2 place {after mirror}}
-    compensation {cell opamp_compensation  row N1 span 2 orient v place {after driver}}
+    compensation {cell opamp_compensation  row N1 span 2 orient v place {after tail}}
 }
 
 supplies {
@@ -56,14 +56,14 @@ nets {
         {pin fold.XA C2 -50}
         {pin cascodes.XA C2 -47}
         {pin input_pair.XA C3}
-        {run -20 C2 C3}
+        {run -32 C2 C3}
     }
     XB {
         {pin fold.XB C2 -40}
         {pin cascodes.XB C2 -35}
         {pin input_pair.XB C3}
         {pin compensation.XB C3}
-        {run -15 C2 C3}
+        {run -27 C2 C3}
     }
     TAIL {
         {pin input_pair.TAIL C3}
@@ -81,7 +81,7 @@ nets {
     }
     N1 {
         {pin cascodes.N1 C3}
-        {pin mirror.N1 C4 35}
+        {pin mirror.N1 C4 20}
         {pin driver.N1 C4}
         {run {between input_pair tail} C3 C4}
     }
@@ -99,7 +99,7 @@ nets {
         {port C4 left}
     }
     XM {
-        {pin mirror.XM C5 10}
+        {pin mirror.XM C5 0}
         {pin compensation.XM C5}
     }
 }

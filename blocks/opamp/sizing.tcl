@@ -13,7 +13,7 @@ namespace eval ::nakprim::sizing {
     variable supply 0.9
     variable common_mode 0.55
     variable load 10e-12
-    variable ugbw_target 250e3
+    variable ugbw_target 220e3
     variable drain_test 0.3
     variable samples 40
 
@@ -29,31 +29,47 @@ namespace eval ::nakprim::sizing {
         cascode_sink {type n current 50e-9 devices {MB3}
                       single {density 1.75 l 4 w 3.5}}
         cascode_bias {type p current 50e-9 devices {MB4}
-                      lower {density 2.1 l 20 w 10.5} upper {ratio 5 l 1 w 5.25}}
+                      lower {density 4.2 l 10 w 10.5} upper {ratio 5 l 1 w 10.5}}
         tail         {type n current 200e-9 devices {MT}
                       single {density 1.75 l 4 w 3.5}}
         input_pair   {type n current 100e-9 devices {M1 M2} area 40
                       lower {density 40 l 1 w 5} upper {ratio 5 l 0.5 w 5}}
-        fold_sources {type p current 200e-9 devices {M3 M4} area 576
-                      lower {density 8 l 6 w 12} upper {ratio 5 l 1.2 w 12}}
-        cascodes     {type p current 100e-9 devices {M5 M6}
-                      single {density 192 l 1 w 12}}
-        mirror       {type n current 100e-9 devices {M7 M8} area 90
-                      lower {density 2.5 l 6 w 7.5} upper {ratio 16 l 2 w 5}}
-        driver       {type n current 600e-9 devices {M9}
+        fold_sources {type p current 240e-9 devices {M3 M4} area 480
+                      lower {density 8 l 5 w 12} upper {ratio 5 l 1 w 12}}
+        cascodes     {type p current 140e-9 devices {M5 M6}
+                      single {ratio_wl 288 l 0.5 w 12}}
+        mirror       {type n current 140e-9 devices {M7 M8} area 90
+                      lower {ratio_wl 2.5 l 6 w 7.5} upper {ratio 16 l 1.5 w 7.5}}
+        driver       {type n current 500e-9 devices {M9}
                       lower {ratio_wl 5 l 1 w 2.5} upper {ratio 12 l 0.5 w 2.5}}
-        output_load  {type p current 600e-9 devices {M10}
+        output_load  {type p current 500e-9 devices {M10}
                       lower {density 8 l 6 w 12} upper {ratio 5 l 1.2 w 12}}
     }
 
+    # Currents of the mend
+    # The gain margin is set by the source transconductance of the cascodes that carry
+    # the compensation current, against that of the input pair. The fold sources carry
+    # 240 nA and the tail 200 nA, so the cascodes and the mirror carry 140 nA, and the
+    # output stage gives up 100 nA to keep the supply current (The crossing runs, section
+    # The mend). The cascodes keep about the current density of the first sizing at half
+    # the length, which halves their drain at N1, and the shorter cascode bias lifts VBPC.
+    # The mirror's upper devices have about half their first gate area, which moves the
+    # mirror's pole up toward the crossing. A shorter upper device moved it further but
+    # cost 8 dB of CMRR at fs, -40 C, 0.99 V.
+    # The fold sources' lower devices shorten to 5 um rather than widen, because fingers
+    # over 12 um wide take another contact column and their cell's .mag passes 50 KB.
+    # Their area rule is therefore 480 um2, which keeps the offset budget under 2 mV.
+
     # Compensation
-    # CC1 takes three elevenths of the MiM units. Either capacitor alone left the loop
-    # unstable on the schematic. With two units of eleven, the extracted layout's 70 fF or
-    # so of wiring at N1 cut the phase margin to 20 degrees at ss, -40 C and 0.81 V, and
-    # three units keep it above 60 degrees with up to 120 fF added at N1 (Sizing of
-    # nakprim_opamp, section Wiring at N1).
-    variable capacitor_unit {w 10 l 10}
-    variable cc1_share [expr {3.0/11}]
+    # CC1 takes two elevenths of the MiM units and CC2 the rest, in 10.35 um units. With
+    # the currents above, that split gave the largest least phase margin over the locked
+    # points and the crossings for a least unity-gain frequency of about 160 kHz (The
+    # crossing runs, section The mend). The units are the most whose hand crossing meets
+    # the unity-gain target above, 220 kHz by the hand form, which is under the plan's
+    # 250 kHz because the crossing at the cold, low-capacitance corners sets the phase
+    # margin there.
+    variable capacitor_unit {w 10.35 l 10.35}
+    variable cc1_share [expr {2.0/11}]
 
     # Second-pole rule
     # The non-dominant pair of indirect compensation must sit at least this many times

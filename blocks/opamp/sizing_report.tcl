@@ -117,6 +117,7 @@ proc ::nakprim::sizing::main {args} {
     variable ugbw_target
     variable window_devices
     variable samples
+    variable capacitor_unit
 
     set options [dict create -workers 2 -report [file join $root blocks opamp sizing.md] -build [file join $root build sizing]]
     if {[llength $args] % 2} {
@@ -208,15 +209,18 @@ proc ::nakprim::sizing::main {args} {
     }
 
     # Compensation from eq. 2 and the share of CC2's current that reaches N1
-    set gm1 [transconductance 100e-9 [dict get $slope n] $temperature]
+    set pair_current [dict get $groups input_pair current]
+    set cascode_current [dict get $groups cascodes current]
+    set output_current [dict get $groups driver current]
+    set gm1 [transconductance $pair_current [dict get $slope n] $temperature]
     set mirror [dict get $part mirror composite]
     set source_conductance [expr {[dict get $mirror upper_gm] + [dict get $mirror upper_gmbs] + [dict get $mirror upper_gds]}]
     set xm_share [expr {$source_conductance/($source_conductance + [dict get $mirror lower_gds])}]
-    set units [capacitor_units $gm1 $unit_capacitance $xm_share [expr {100e-9/$thermal}]]
+    set units [capacitor_units $gm1 $unit_capacitance $xm_share [expr {$cascode_current/$thermal}]]
     set found [read_netlist $netlist]
     set chosen $sizes
     foreach capacitor {CC1 CC2} {
-        dict set chosen $capacitor [list type mim w 10 l 10 fingers [dict get $units $capacitor]]
+        dict set chosen $capacitor [list type mim w [dict get $capacitor_unit w] l [dict get $capacitor_unit l] fingers [dict get $units $capacitor]]
     }
     set differences [compare_sizes $chosen $found]
     if {[llength $differences]} {
@@ -232,21 +236,21 @@ proc ::nakprim::sizing::main {args} {
     set up [expr {(1.0/[dict get $cascode single_gds])*(1 + ([dict get $cascode single_gm] + [dict get $cascode single_gmbs])*$fold_side)}]
     set first_stage_r [parallel $up [dict get $resistance mirror]]
     set first_stage [expr {$gm1*$first_stage_r}]
-    set gm9 [transconductance 600e-9 [dict get $slope n] $temperature]
+    set gm9 [transconductance $output_current [dict get $slope n] $temperature]
     set output_r [parallel [dict get $resistance driver] [dict get $resistance output_load]]
     set second_stage [expr {$gm9*$output_r}]
     set hand_gain_db [expr {20*log10($first_stage*$second_stage)}]
 
     # Bandwidth, zeros and poles
     set ugbw_hand [dict get $units crossing]
-    set zero_cc1 [zero_frequency 100e-9 $temperature $cc1 0]
-    set zero_cc2 [zero_frequency 100e-9 $temperature $cc2 0]
+    set zero_cc1 [zero_frequency $cascode_current $temperature $cc1 0]
+    set zero_cc2 [zero_frequency $cascode_current $temperature $cc2 0]
     set mirror_c [expr {([dict get $operating m7l_cgg] + [dict get $operating m7u_cgg] + [dict get $operating m8l_cgg] + [dict get $operating m8u_cgg])}]
     set mirror_pole [pole_frequency [expr {1.0/[dict get $mirror whole_gm_value]}] $mirror_c]
     set n1_c [expr {[dict get $operating m9l_cgg] + [dict get $operating m9u_cgg]}]
     set dominant [pole_frequency $first_stage_r [expr {$n1_c + $effective*(1 + $second_stage)}]]
     set output_pole [pole_frequency $output_r [expr {$load + $cc1 + $cc2}]]
-    set cascode_gm [expr {100e-9/$thermal}]
+    set cascode_gm [expr {$cascode_current/$thermal}]
     set pair_frequency [expr {sqrt($gm9*$cascode_gm/($n1_c*$load))/(2*acos(-1))}]
     set n1_bound [expr {$gm9*$cascode_gm/($load*(2*acos(-1)*$pole_ratio*$ugbw_target)**2)}]
     set driver_area 0.0
@@ -404,6 +408,8 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
     variable common_mode
     variable pole_ratio
     variable samples
+    variable capacitor_unit
+    variable groups
     set operating [dict get $results operating_tt]
     set pi [expr {acos(-1)}]
 
@@ -416,7 +422,7 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
     append text [table {constant nfet_01v8_lvt pfet_01v8_lvt} [list \
         [list "slope factor n, from the slope at 1 nA per square (W/L 4/1, V_DS 0.45 V)" [format %.3f [dict get $slope n]] [format %.3f [dict get $slope p]]] \
         [list "current per square at an inversion coefficient of one (nA)" [format_value [expr {[dict get $per_square n]*1e9}]] [format_value [expr {[dict get $per_square p]*1e9}]]]]]
-    append text "\nA 10 x 10 um cap_mim_m3_1 unit gives [format_value [expr {$unit_capacitance*1e15}]] fF.\n\n"
+    append text "\nA [dict get $capacitor_unit w] x [dict get $capacitor_unit l] um cap_mim_m3_1 unit gives [format_value [expr {$unit_capacitance*1e15}]] fF.\n\n"
 
     append text "## Sizes\n\n"
     append text "Each device is written as fingers of the size shown. IC is the inversion coefficient. "
@@ -453,7 +459,9 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
     lappend rows [list "zero of CC1 (kHz)" "eq. 9 with g_mc = I/(kT/q), C_vx taken as zero" [format_value [expr {[dict get $hand zero_cc1]/1e3}]] "not simulated alone"]
     lappend rows [list "zero of CC2 (kHz)" "eq. 9 with g_mc = I/(kT/q), C_vx taken as zero" [format_value [expr {[dict get $hand zero_cc2]/1e3}]] "not simulated alone"]
     lappend rows [list "phase margin (deg)" "90 - pair + zero of CC1 - mirror doublet" [format_value [dict get $hand margin_hand]] [format_value [dict get $bench phase_margin_deg]]]
-    lappend rows [list "supply current (uA)" "sum of the branches, 1.25" 1.25 [format_value [dict get $bench supply_current_ua]]]
+    set branches [expr {[dict get $groups reference current] + [dict get $groups pmos_bias current] + [dict get $groups cascode_bias current]
+        + 2*[dict get $groups fold_sources current] + [dict get $groups output_load current]}]
+    lappend rows [list "supply current (uA)" "sum of the branches, [format_value [expr {$branches*1e6}]]" [format_value [expr {$branches*1e6}]] [format_value [dict get $bench supply_current_ua]]]
     lappend rows [list "offset sigma (mV)" "parts under mismatch, below" [format_value [expr {$offset_hand*1e3}]] [format_value [dict get $bench offset_sigma_mv]]]
     append text [table {figure "hand form" hand simulated} $rows]
     append text "\nIn the first stage, the resistance looking up into N1 is [format_value [expr {[dict get $hand up]/1e9}]] GOhm by eq. 12, "

@@ -73,3 +73,8 @@ the netlist and the cell dict. The total is unchanged, so the array keeps its
 3 x 5 grid, with CC1 down the middle column. The sizing report gives the hand
 figures of the new split, and the op-amp's spec rows are judged on the
 extracted layout with it.
+
+The split was changed again by the mend of *The crossing runs*, which gives the
+cascodes more current and the mirror a faster pole. With those, CC1 takes two
+units and CC2 nine, and the table above, made on the first design, no longer
+describes the netlist.

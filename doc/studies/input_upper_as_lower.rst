@@ -15,6 +15,13 @@ The fault costs 0.2 to 0.7 dB of the gain at 1 Hz and 0.6 to 1.0 dB of the gain
 at 1 mHz. Its least gain at 1 Hz is 100.8 dB, at fs, 85 C and 0.81 V, so it
 passes the 80 dB row.
 
+The figures in this study are those of the design before the mend of *The
+crossing runs*. After the mend the sizing report gives a least gain of 96.6 dB
+without the fault and 95.8 dB with it, both at fs, 85 C and 0.81 V, and the
+table *Fault input_upper_as_lower against stronger first stages* was generated
+again on the mended netlist.
+The conclusion is unchanged.
+
 Why the folded stage hides it
 -----------------------------
 

@@ -1,0 +1,21 @@
+# Written by doc/studies/phase_margin_hand.tcl from the extracted netlist at ss_passive_low_temp_-40.0_vdd_0.81
+cc 2.03235232e-12
+cc2 1.4730399199999999e-12
+unit 1.799634e-13
+gm9 1.5327427691916436e-5
+gm7 2.571032682919777e-6
+gmc 3.786775e-6
+cn1 2.33505882e-13
+cmd 2.112713146e-12
+cxm 7.9860845e-14
+units_xb 3
+units_xm 8
+load 1.0146696e-11
+output_hz 2092502.2393632887
+zero_hz 388102.0430992009
+mirror_hz 193681.07833863978
+pair_deg 13.24548725483286
+doublet_deg 18.290510479995973
+margin_deg 58.464002265171175
+simulated_deg 4.9657100000e+01
+crossing_khz 3.9696920000e+02
