@@ -333,12 +333,12 @@ proc ::nakprim::crossings::section {study results} {
     append text [::nakprim::sizing::table {figure least "where" greatest "where"} $rows] \n
 
     if {[llength $misses]} {
-        append text "Misses of the specification's limits and of the stability targets:\n\n"
+        append text "Figures that miss a bound:\n\n"
         foreach miss $misses {
             append text "- $miss\n"
         }
     } else {
-        append text "Every figure holds the specification's limits and the stability targets.\n"
+        append text "Every figure holds its bounds.\n"
     }
     return $text
 }
