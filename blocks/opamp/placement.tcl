@@ -59,7 +59,7 @@ nets {
         {run -32 C2 C3}
     }
     XB {
-        {pin fold.XB C2 -40}
+        {pin fold.XB C2 -30}
         {pin cascodes.XB C2 -35}
         {pin input_pair.XB C3}
         {pin compensation.XB C3}
