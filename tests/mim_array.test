@@ -251,16 +251,16 @@ test mim-built-markers "the built array holds 11 part markers, the centroid and 
 test mim-dummy-missing "a dummy unit left out of the left column is found at its place" -constraints magic -body {
     set path [file join $scratch no_dummy.mag]
     file copy -force $built $path
-    drop_rects $path {mimcap mimcc} {0 23.3 10.35 33.65}
+    drop_rects $path {mimcap mimcc} {0 23 10.2 33.2}
     nakprim::array_findings [nakprim::read_mag $path] no_dummy
-} -result {{no_dummy: the MiM array at (11.000, 11.000) um has no dummy unit at (5.175, 28.475) um}}
+} -result {{no_dummy: the MiM array at (10.850, 10.850) um has no dummy unit at (5.100, 28.100) um}}
 
 test mim-dummy-corner "a corner dummy left out is found at its place" -constraints magic -body {
     set path [file join $scratch no_corner.mag]
     file copy -force $built $path
-    drop_rects $path {mimcap mimcc} {69.9 46.6 80.25 56.95}
+    drop_rects $path {mimcap mimcc} {69 46 79.2 56.2}
     join [nakprim::array_findings [nakprim::read_mag $path] no_corner] \n
-} -match glob -result {*has no dummy unit at (75.075, 51.775) um}
+} -match glob -result {*has no dummy unit at (74.100, 51.100) um}
 
 test mim-ring-open "the array's ring without its left side is open" -constraints magic -body {
     set path [file join $scratch ring_open.mag]

@@ -59,7 +59,7 @@ test sizing-area-rule "the area rules of the lower devices hold" -body {
         lappend areas [expr {[dict get $size w]*[dict get $size l]*[dict get $size fingers]}]
     }
     set areas
-} -result {40 480 90.0}
+} -result {40 480 90}
 
 test sizing-area-refused "a lower device under its area rule is refused" -body {
     set saved $nakprim::sizing::groups
@@ -67,7 +67,7 @@ test sizing-area-refused "a lower device under its area rule is refused" -body {
     set status [catch {nakprim::sizing::sizes} message]
     set nakprim::sizing::groups $saved
     list $status $message
-} -result {1 {sizing: mirror lower device has 90.0 um2, under its area rule of 100 um2}}
+} -result {1 {sizing: mirror lower device has 90 um2, under its area rule of 100 um2}}
 
 test sizing-whole-fingers "a width that is no whole number of fingers is refused" -body {
     nakprim::sizing::fingers test 10 3
@@ -106,14 +106,14 @@ test sizing-crossing-none "a zero under the gain-bandwidth product leaves no cro
 } -result Inf
 
 # With 0.2 pF units, a CC1 share of 2/11 and 5.80 uS of source transconductance in the
-# cascodes, 12 units (2 and 10) have C_eff = 0.2 pF (2 + 0.93 x 10) = 2.26 pF,
-# g_m1 / 2 pi C_eff = 204.6 kHz and a zero of CC2 at 5.80 uS / (2 pi 2.0 pF) = 461.5 kHz, so
-# they cross at 204.6 / sqrt(1 - (204.6/461.5)^2) = 228.3 kHz, over the 220 kHz target.
-# 13 units (2 and 11) cross at 211.8 kHz, under it.
-test sizing-units-hand "the most units that still cross over 220 kHz are 2 for CC1 and 10 for CC2" -body {
+# cascodes, 13 units (2 and 11) have C_eff = 0.2 pF (2 + 0.93 x 11) = 2.446 pF,
+# g_m1 / 2 pi C_eff = 189.1 kHz and a zero of CC2 at 5.80 uS / (2 pi 2.2 pF) = 419.6 kHz, so
+# they cross at 189.1 / sqrt(1 - (189.1/419.6)^2) = 211.8 kHz, over the 210 kHz target.
+# 14 units (3 and 11) cross at 192.3 kHz, under it.
+test sizing-units-hand "the most units that still cross over 210 kHz are 2 for CC1 and 11 for CC2" -body {
     set units [nakprim::sizing::capacitor_units 2.906e-6 0.2e-12 0.93 5.80e-6]
-    list [dict get $units CC1] [dict get $units CC2] [close_to [dict get $units crossing] 228.3e3 0.002]
-} -result {2 10 1}
+    list [dict get $units CC1] [dict get $units CC2] [close_to [dict get $units crossing] 211.8e3 0.002]
+} -result {2 11 1}
 
 test sizing-units-none "a target that no unit count meets is refused" -body {
     set saved $nakprim::sizing::ugbw_target

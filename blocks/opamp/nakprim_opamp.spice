@@ -158,8 +158,8 @@ XM6_11 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
 XM6_12 N1 VBPC XB VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
 
 * First-stage mirror
-XM7L_1 X7 MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=6
-XM7L_2 X7 MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=6
+XM7L_1 X7 MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=15
+XM7L_2 X7 MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=15
 XM7U_1 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
 XM7U_2 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
 XM7U_3 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
@@ -168,8 +168,8 @@ XM7U_5 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
 XM7U_6 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
 XM7U_7 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
 XM7U_8 MD MD X7 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
-XM8L_1 XM MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=6
-XM8L_2 XM MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=6
+XM8L_1 XM MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=15
+XM8L_2 XM MD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=15
 XM8U_1 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
 XM8U_2 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
 XM8U_3 N1 MD XM VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1.5
@@ -237,18 +237,18 @@ XM10U_18 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_19 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_20 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 
-* Compensation, 10.35 x 10.35 um MiM units with the top plate at the fold node side
+* Compensation, 10.2 x 10.2 um MiM units with the top plate at the fold node side
 * and the bottom plate, with its substrate capacitance, at OUT
-XCC1_1 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC1_2 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC2_1 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC2_2 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC2_3 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC2_4 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC2_5 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC2_6 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC2_7 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC2_8 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-XCC2_9 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+XCC1_1 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC1_2 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2_1 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2_2 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2_3 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2_4 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2_5 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2_6 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2_7 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2_8 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2_9 XM OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
 
 .ends nakprim_opamp

@@ -22,7 +22,7 @@ instances {
     tail         {cell opamp_tail          row N1 place {after input_pair}}
     mirror       {cell opamp_mirror        row N2 place {center 0}}
     driver       {cell opamp_output_driver row N2 place {after mirror}}
-    compensation {cell opamp_compensation  row N1 span 2 orient v place {after tail}}
+    compensation {cell opamp_compensation  row N1 span 2 orient v place {after driver}}
 }
 
 supplies {
@@ -99,7 +99,7 @@ nets {
         {port C4 left}
     }
     XM {
-        {pin mirror.XM C5 0}
+        {pin mirror.XM C5 -20}
         {pin compensation.XM C5}
     }
 }

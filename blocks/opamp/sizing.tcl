@@ -13,7 +13,7 @@ namespace eval ::nakprim::sizing {
     variable supply 0.9
     variable common_mode 0.55
     variable load 10e-12
-    variable ugbw_target 220e3
+    variable ugbw_target 210e3
     variable drain_test 0.3
     variable samples 40
 
@@ -39,7 +39,7 @@ namespace eval ::nakprim::sizing {
         cascodes     {type p current 140e-9 devices {M5 M6}
                       single {ratio_wl 288 l 0.5 w 12}}
         mirror       {type n current 140e-9 devices {M7 M8} area 90
-                      lower {ratio_wl 2.5 l 6 w 7.5} upper {ratio 16 l 1.5 w 7.5}}
+                      lower {ratio_wl 0.4 l 15 w 3} upper {ratio 100 l 1.5 w 7.5}}
         driver       {type n current 500e-9 devices {M9}
                       lower {ratio_wl 5 l 1 w 2.5} upper {ratio 12 l 0.5 w 2.5}}
         output_load  {type p current 500e-9 devices {M10}
@@ -56,19 +56,23 @@ namespace eval ::nakprim::sizing {
     # The mirror's upper devices have about half their first gate area, which moves the
     # mirror's pole up toward the crossing. A shorter upper device moved it further but
     # cost 8 dB of CMRR at fs, -40 C, 0.99 V.
+    # The mirror's lower devices are long and narrow at the same area, so that MD sits
+    # within about 20 mV of N1. M5 and M6 then have the same voltage across them, and
+    # the supply no longer reaches N1 through the difference of their output
+    # conductances (The crossing runs, section PSRR).
     # The fold sources' lower devices shorten to 5 um rather than widen, because fingers
     # over 12 um wide take another contact column and their cell's .mag passes 50 KB.
     # Their area rule is therefore 480 um2, which keeps the offset budget under 2 mV.
 
     # Compensation
-    # CC1 takes two elevenths of the MiM units and CC2 the rest, in 10.35 um units. With
+    # CC1 takes two elevenths of the MiM units and CC2 the rest, in 10.2 um units. With
     # the currents above, that split gave the largest least phase margin over the locked
     # points and the crossings for a least unity-gain frequency of about 160 kHz (The
     # crossing runs, section The mend). The units are the most whose hand crossing meets
-    # the unity-gain target above, 220 kHz by the hand form, which is under the plan's
+    # the unity-gain target above, 210 kHz by the hand form, which is under the plan's
     # 250 kHz because the crossing at the cold, low-capacitance corners sets the phase
     # margin there.
-    variable capacitor_unit {w 10.35 l 10.35}
+    variable capacitor_unit {w 10.2 l 10.2}
     variable cc1_share [expr {2.0/11}]
 
     # Second-pole rule

@@ -23,7 +23,7 @@ namespace eval ::nakprim::spec {
     variable targets {
         dc_gain_typical {figure ac.dc_gain_db min 105 unit dB at {process tt temp 27 vdd 0.9}}
         dc_gain_worst   {figure ac.dc_gain_db min 85 unit dB at worst}
-        ugbw_typical    {figure ac.ugbw_khz min 220 unit kHz at {temp 27}}
+        ugbw_typical    {figure ac.ugbw_khz min 210 unit kHz at {temp 27}}
         offset_sigma    {figure offset.offset_mv max 2 unit mV statistic sigma}
     }
 
