@@ -5,5 +5,5 @@ device pfet_01v8_lvt
 pattern interdigitated
 dummies 1
 ring ntap
-lower {w 12 l 6 fingers 20 m 1 nets {d X10 g VBP s VDD}}
-upper {w 12 l 1.2 fingers 20 m 1 nets {d OUT g VBP s X10}}
+lower {w 12 l 6 fingers 22 m 1 nets {d X10 g VBP s VDD}}
+upper {w 12 l 1.2 fingers 22 m 1 nets {d OUT g VBP s X10}}

@@ -182,3 +182,88 @@ that has been studied, with its outcome.
        0.158 V and VBPC at 0.091 V, and MB1 and MB3 hold. The bias diode and the
        fold sources run at W/L 8 per 100 nA. Then ``opamp:spec:offset_sigma`` and
        ``opamp:spec:noise_1k``.
+
+Crossing runs
+-------------
+
+The crossing study (issue 13, *The crossing runs*) ran every block's shortest bench
+at the crossings of process, passives, temperature and supply after extraction.
+Before the mend was built, one reviewer who had no part in it got the
+requirements and the plan of the mend and looked for a case that breaks it. The
+reviewer ran a model of the schematic with junction areas and the first layout's
+wiring, at the 103 points of the study, on a grid of 270 points, under 40
+mismatch samples and in start-up transients. The rows below hold the crossing
+misses and the reviewer's findings, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 13.1
+     - At ss with passives low, -40 C and 0.81 V the phase margin after extraction
+       was 49.7 degrees, under the 50 degree row. The locked corners never ran slow
+       transistors with low capacitance.
+     - serious
+     - The mend gives the cascodes 140 nA, shortens the cascodes and their bias,
+       and speeds up the mirror (*The crossing runs*, section The mend). The
+       corner is kept in CI.
+     - ``opamp:spec:phase_margin`` at the ``ss_passive_low`` corner of
+       ``signoff/opamp.toml``, and the crossing table.
+   * - 13.2
+     - The gain margin was 1.8 to 5.2 dB at every point, against a target of 10 dB.
+       It is set by the ratio of the cascodes' source transconductance to the input
+       pair's, about n with equal currents.
+     - serious
+     - The mend raises it to about 5 dB. Ten decibels needs three times the
+       input pair's current in the cascodes, which the supply, noise and
+       unity-gain rows leave no room for. Three attempts are recorded, and the
+       target stays unmet.
+     - The crossing table's ``gain_margin_db`` column.
+   * - 13.3
+     - The supply reached OUT because N1 sat 80 mV above MD, so M6 had half the
+       voltage of M5 across it and twice its output conductance. PSRR was
+       61.5 dB at fs, -40 C, 0.81 V after extraction.
+     - minor
+     - The mirror's lower devices became long and narrow at the same area, which
+       puts MD level with N1 (*The crossing runs*, section PSRR).
+     - ``opamp:spec:psrr`` at every point.
+   * - 13.4
+     - Review: with 500 nA in the output stage, the rising slew into 10 pF and the
+       compensation capacitors fell under the 40 V/ms stretch row at 100 of 103
+       points (34.6 V/ms at sf with passives high, -40 C, 0.81 V).
+     - minor
+     - The output stage takes 550 nA, 44 V/ms at tt by hand. The slew bench is the
+       next issue's.
+     - ``nakprim:stretch:slew_rise`` stays open until the slew bench runs.
+   * - 13.5
+     - Review: the DC gain at tt, 27 C, 0.9 V is under the sizing's 105 dB target.
+     - minor
+     - It was 104.8 dB before the mend and is 104.2 dB on the schematic after it.
+       The 80 dB row holds with about 19 dB to spare.
+     - The sizing report, section Op-amp at tt, 27 C, 0.9 V.
+   * - 13.6
+     - Review: under 40 mismatch samples the headroom margins of M6 at fs, -40 C,
+       0.81 V and of M4's upper device at ss, 85 C, 0.81 V fall to 3.3 and 2.0 mV,
+       about three sigma under their nominal 7 and 8 mV.
+     - minor
+     - The rule holds in every sample. Before the mend the nominal margins were 2
+       and 4 mV. Not run again on the final design.
+     - The sizing report, section Headroom, nominal only.
+   * - 13.7
+     - Review: under mismatch, 24 of 40 samples at tt, 27 C, 0.9 V had a CMRR under
+       70 dB (18 of 40 before the mend). The row is judged without mismatch.
+     - minor
+     - The supply mend raised the nominal CMRR from 82 to 93 dB. Not run under
+       mismatch on the final design.
+     - The ac bench under mismatch, which the next issue's ``make mc`` runs.
+
+The reviewer found no second stable state, no start-up failure at any corner,
+temperature or supply with the supply ramped over 1 us to 1 ms, and a common-mode
+window at 0.81 V no narrower than before (30 mV at fs, -40 C). With 120 fF added
+at N1 the model kept 55.0 degrees of phase margin, where the first design fell to
+32 degrees.

@@ -216,6 +216,8 @@ XM10L_17 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XM10L_18 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XM10L_19 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XM10L_20 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
+XM10L_21 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
+XM10L_22 X10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XM10U_1 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_2 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_3 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
@@ -236,6 +238,8 @@ XM10U_17 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_18 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_19 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 XM10U_20 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
+XM10U_21 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
+XM10U_22 OUT VBP X10 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2
 
 * Compensation, 10.2 x 10.2 um MiM units with the top plate at the fold node side
 * and the bottom plate, with its substrate capacitance, at OUT

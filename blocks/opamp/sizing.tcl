@@ -40,9 +40,9 @@ namespace eval ::nakprim::sizing {
                       single {ratio_wl 288 l 0.5 w 12}}
         mirror       {type n current 140e-9 devices {M7 M8} area 90
                       lower {ratio_wl 0.4 l 15 w 3} upper {ratio 100 l 1.5 w 7.5}}
-        driver       {type n current 500e-9 devices {M9}
+        driver       {type n current 550e-9 devices {M9}
                       lower {ratio_wl 5 l 1 w 2.5} upper {ratio 12 l 0.5 w 2.5}}
-        output_load  {type p current 500e-9 devices {M10}
+        output_load  {type p current 550e-9 devices {M10}
                       lower {density 8 l 6 w 12} upper {ratio 5 l 1.2 w 12}}
     }
 
@@ -50,9 +50,11 @@ namespace eval ::nakprim::sizing {
     # The gain margin is set by the source transconductance of the cascodes that carry
     # the compensation current, against that of the input pair. The fold sources carry
     # 240 nA and the tail 200 nA, so the cascodes and the mirror carry 140 nA, and the
-    # output stage gives up 100 nA to keep the supply current (The crossing runs, section
-    # The mend). The cascodes keep about the current density of the first sizing at half
-    # the length, which halves their drain at N1, and the shorter cascode bias lifts VBPC.
+    # output stage gives up 50 nA to keep the supply current (The crossing runs, section
+    # The mend). With 500 nA the rising slew into 10 pF and the compensation fell under
+    # 40 V/ms. The cascodes keep about the current density of the first sizing at half
+    # the length, which leaves three quarters of their drain at N1, and the shorter
+    # cascode bias lifts VBPC.
     # The mirror's upper devices have about half their first gate area, which moves the
     # mirror's pole up toward the crossing. A shorter upper device moved it further but
     # cost 8 dB of CMRR at fs, -40 C, 0.99 V.

@@ -37,14 +37,14 @@ Each device is written as fingers of the size shown. IC is the inversion coeffic
 | M4U | p | 12 | 1 | 8 | 0.012 | 5.48 | 5.40 | 240 | 253 |
 | M5 | p | 12 | 0.5 | 12 | 0.0024 | 3.20 | 3.85 | 140 | 151 |
 | M6 | p | 12 | 0.5 | 12 | 0.0024 | 3.20 | 3.85 | 140 | 151 |
-| M7L | n | 3 | 15 | 2 | 0.43 | 4.07 | 3.14 | 140 | 151 |
+| M7L | n | 3 | 15 | 2 | 0.43 | 4.07 | 3.13 | 140 | 151 |
 | M7U | n | 7.5 | 1.5 | 8 | 0.0043 | 4.07 | 4.42 | 140 | 151 |
 | M8L | n | 3 | 15 | 2 | 0.43 | 4.07 | 3.13 | 140 | 151 |
 | M8U | n | 7.5 | 1.5 | 8 | 0.0043 | 4.07 | 4.42 | 140 | 151 |
-| M9L | n | 2.5 | 1 | 2 | 0.12 | 14.5 | 11.7 | 500 | 506 |
-| M9U | n | 2.5 | 0.5 | 12 | 0.010 | 14.5 | 13.0 | 500 | 506 |
-| M10L | p | 12 | 6 | 20 | 0.062 | 11.4 | 9.64 | 500 | 506 |
-| M10U | p | 12 | 1.2 | 20 | 0.012 | 11.4 | 11.1 | 500 | 506 |
+| M9L | n | 2.5 | 1 | 2 | 0.14 | 16.0 | 12.7 | 550 | 556 |
+| M9U | n | 2.5 | 0.5 | 12 | 0.011 | 16.0 | 14.3 | 550 | 556 |
+| M10L | p | 12 | 6 | 22 | 0.062 | 12.6 | 10.6 | 550 | 556 |
+| M10U | p | 12 | 1.2 | 22 | 0.012 | 12.6 | 12.2 | 550 | 556 |
 
 The compensation takes 2 units for CC1 and 9 for CC2. Of the current through CC2, a share of 0.99 reaches N1, the rest flowing into the drain of M8L, so the effective capacitance is 2.33 pF for a hand g_m1 of 2.91 uS. The zero of CC2 lifts the loop gain near the crossing, and the units are the most whose crossing, by the hand form, still meets the least target of 210 kHz.
 
@@ -60,8 +60,8 @@ Each composite runs alone at its design current with 0.300 V across it. The hand
 | input_pair | 5.00 | 0.0617 | 0.0351 | 76.8 | 76.7 | 46.7 | 46.7 |
 | fold_sources | 5.00 | 0.0785 | 0.0757 | 70.6 | 70.5 | 50.3 | 50.3 |
 | mirror | 100 | 0.159 | 0.130 | 1179 | 1168 | 70.8 | 70.8 |
-| driver | 12.0 | 0.0883 | 0.0622 | 34.4 | 34.4 | 52.1 | 52.1 |
-| output_load | 5.00 | 0.0785 | 0.0724 | 40.5 | 40.4 | 51.8 | 51.8 |
+| driver | 12.0 | 0.0883 | 0.0625 | 30.9 | 30.9 | 51.9 | 51.9 |
+| output_load | 5.00 | 0.0785 | 0.0724 | 36.8 | 36.8 | 51.8 | 51.8 |
 
 Early voltages I_D/g_ds of each device alone, saturated at 0.3 V:
 
@@ -82,7 +82,7 @@ Early voltages I_D/g_ds of each device alone, saturated at 0.3 V:
 | cascodes | p | 0.5 | 0.686 |
 | mirror lower | n | 15 | 6.30 |
 | mirror upper | n | 1.5 | 2.80 |
-| driver lower | n | 1 | 2.51 |
+| driver lower | n | 1 | 2.54 |
 | driver upper | n | 0.5 | 2.19 |
 | output_load lower | p | 6 | 10.2 |
 | output_load upper | p | 1.2 | 2.04 |
@@ -93,26 +93,26 @@ The simulated column comes from the op-amp schematic. DC gain, unity-gain freque
 
 | figure | hand form | hand | simulated |
 |---|---|---|---|
-| first-stage gain (dB) | g_m1 (R_up \|\| R_mirror), eqs. 10 to 12 | 62.8 | 60.0 |
-| second-stage gain (dB) | g_m9 (R_9 \|\| R_10), eqs. 13 and 14 | 48.6 | 49.1 |
-| DC gain at 10 mHz (dB) | eq. 15 | 111.5 | 109.1 |
-| DC gain as the bench reads it, at 1 Hz (dB) | eq. 15 and the dominant pole | 104.9 | 104.2 |
+| first-stage gain (dB) | g_m1 (R_up \|\| R_mirror), eqs. 10 to 12 | 62.8 | 59.9 |
+| second-stage gain (dB) | g_m9 (R_9 \|\| R_10), eqs. 13 and 14 | 48.6 | 49.0 |
+| DC gain at 10 mHz (dB) | eq. 15 | 111.4 | 108.9 |
+| DC gain as the bench reads it, at 1 Hz (dB) | eq. 15 and the dominant pole | 104.8 | 104.1 |
 | unity-gain frequency (kHz) | g_m1 / 2 pi C_eff, lifted by the zero of CC2 | 221 | 227 |
-| dominant pole (Hz) | eq. 17 with C_C (1 + A_2) at N1 | 0.527 | 0.691 |
+| dominant pole (Hz) | eq. 17 with C_C (1 + A_2) at N1 | 0.530 | 0.707 |
 | mirror pole (kHz) | eq. 16, g_m7 / 2 pi C_MD | 315 | not simulated alone |
-| output pole, uncompensated (kHz) | eq. 18 | 0.693 | not simulated alone |
-| non-dominant pair (kHz) | sqrt(g_m9 g_mc / C_N1 C_L) / 2 pi | 1645 | not simulated alone |
+| output pole, uncompensated (kHz) | eq. 18 | 0.766 | not simulated alone |
+| non-dominant pair (kHz) | sqrt(g_m9 g_mc / C_N1 C_L) / 2 pi | 1718 | not simulated alone |
 | zero of CC1 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 2010 | not simulated alone |
 | zero of CC2 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 447 | not simulated alone |
-| phase margin (deg) | 90 - pair + zero of CC1 - mirror doublet | 72.9 | 89.5 |
-| supply current (uA) | sum of the branches, 1.23 | 1.23 | 1.27 |
+| phase margin (deg) | 90 - pair + zero of CC1 - mirror doublet | 73.2 | 90.2 |
+| supply current (uA) | sum of the branches, 1.28 | 1.28 | 1.32 |
 | offset sigma (mV) | parts under mismatch, below | 1.66 | 1.52 |
 
 In the first stage, the resistance looking up into N1 is 0.802 GOhm by eq. 12, with the fold sources (70.6 MOhm) and the input pair (76.8 MOhm) at the source of M6, against 1179 MOhm of the mirror below N1.
 
-The zeros and the non-dominant poles are not taken out of the simulation one by one. The phase margin is the simulated figure that holds them all. The capacitance at N1 is 73.6 fF of M9 gate, with the drains of M6 and M8U left out, against a bound of 723 fF that keeps the non-dominant pair 2.50 times above the target unity-gain frequency. M9 has 20.0 um2 of gate, and the bound allows 196 um2 at the same capacitance per area.
+The zeros and the non-dominant poles are not taken out of the simulation one by one. The phase margin is the simulated figure that holds them all. The capacitance at N1 is 74.2 fF of M9 gate, with the drains of M6 and M8U left out, against a bound of 795 fF that keeps the non-dominant pair 2.50 times above the target unity-gain frequency. M9 has 20.0 um2 of gate, and the bound allows 214 um2 at the same capacitance per area.
 
-The 40 offset samples have a mean of -0.0647 mV.
+The 40 offset samples have a mean of -0.0606 mV.
 
 ## Offset budget
 
@@ -172,9 +172,9 @@ A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-c
 | fs, -40 C, 0.81 V | M3 | 0.188 | 0.153 | holds |
 | fs, -40 C, 0.81 V | M4 | 0.187 | 0.153 | holds |
 | fs, -40 C, 0.81 V | M5 | 0.095 | 0.080 | holds |
-| fs, -40 C, 0.81 V | M6 | 0.088 | 0.080 | holds |
+| fs, -40 C, 0.81 V | M6 | 0.085 | 0.080 | holds |
 | fs, -40 C, 0.81 V | M7 | 0.527 | 0.192 | diode |
-| fs, -40 C, 0.81 V | M8 | 0.535 | 0.192 | holds |
+| fs, -40 C, 0.81 V | M8 | 0.538 | 0.192 | holds |
 | fs, -40 C, 0.81 V | M9 | 0.550 | 0.130 | holds |
 | fs, -40 C, 0.81 V | M10 | 0.260 | 0.152 | holds |
 | fs, -40 C, 0.81 V | VBP | 0.434 (node) |  |  |
@@ -186,13 +186,13 @@ A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-c
 | sf, 85 C, 0.81 V | MB4 | 0.434 | 0.206 | diode |
 | sf, 85 C, 0.81 V | MT | 0.286 | 0.123 | holds |
 | sf, 85 C, 0.81 V | M1 | 0.319 | 0.172 | holds |
-| sf, 85 C, 0.81 V | M2 | 0.318 | 0.172 | holds |
+| sf, 85 C, 0.81 V | M2 | 0.319 | 0.172 | holds |
 | sf, 85 C, 0.81 V | M3 | 0.204 | 0.195 | holds |
 | sf, 85 C, 0.81 V | M4 | 0.205 | 0.195 | holds |
 | sf, 85 C, 0.81 V | M5 | 0.216 | 0.123 | holds |
-| sf, 85 C, 0.81 V | M6 | 0.233 | 0.123 | holds |
+| sf, 85 C, 0.81 V | M6 | 0.228 | 0.123 | holds |
 | sf, 85 C, 0.81 V | M7 | 0.390 | 0.278 | diode |
-| sf, 85 C, 0.81 V | M8 | 0.372 | 0.277 | holds |
+| sf, 85 C, 0.81 V | M8 | 0.377 | 0.277 | holds |
 | sf, 85 C, 0.81 V | M9 | 0.550 | 0.205 | holds |
 | sf, 85 C, 0.81 V | M10 | 0.260 | 0.196 | holds |
 | sf, 85 C, 0.81 V | VBP | 0.414 (node) |  |  |
@@ -204,19 +204,19 @@ A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-c
 | sf, -40 C, 0.81 V | MB4 | 0.687 | 0.159 | diode |
 | sf, -40 C, 0.81 V | MT | 0.165 | 0.080 | holds |
 | sf, -40 C, 0.81 V | M1 | 0.479 | 0.110 | holds |
-| sf, -40 C, 0.81 V | M2 | 0.478 | 0.110 | holds |
+| sf, -40 C, 0.81 V | M2 | 0.479 | 0.110 | holds |
 | sf, -40 C, 0.81 V | M3 | 0.166 | 0.142 | holds |
 | sf, -40 C, 0.81 V | M4 | 0.166 | 0.142 | holds |
 | sf, -40 C, 0.81 V | M5 | 0.175 | 0.080 | holds |
-| sf, -40 C, 0.81 V | M6 | 0.176 | 0.080 | holds |
+| sf, -40 C, 0.81 V | M6 | 0.173 | 0.080 | holds |
 | sf, -40 C, 0.81 V | M7 | 0.469 | 0.193 | diode |
-| sf, -40 C, 0.81 V | M8 | 0.468 | 0.193 | holds |
-| sf, -40 C, 0.81 V | M9 | 0.550 | 0.137 | holds |
+| sf, -40 C, 0.81 V | M8 | 0.471 | 0.193 | holds |
+| sf, -40 C, 0.81 V | M9 | 0.550 | 0.138 | holds |
 | sf, -40 C, 0.81 V | M10 | 0.260 | 0.143 | holds |
 | sf, -40 C, 0.81 V | VBP | 0.158 (node) |  |  |
 | sf, -40 C, 0.81 V | VBPC | 0.123 (node) |  |  |
 
-The least margin is 8 mV, for M6 at fs, -40 C, 0.81 V.
+The least margin is 5 mV, for M6 at fs, -40 C, 0.81 V.
 
 ## Planted fault input_upper_as_lower
 
@@ -224,12 +224,12 @@ The fault gives M1U and M2U the fingers of M1L and M2L. The loop gain at 1 Hz, w
 
 | corner | design, 1 Hz (dB) | fault, 1 Hz (dB) | design, 1 mHz (dB) | fault, 1 mHz (dB) | least design, 1 Hz (dB) | least fault, 1 Hz (dB) |
 |---|---|---|---|---|---|---|
-| tt | 104.2 | 103.7 | 109.1 | 107.8 | 100.9 (85 C, 0.81 V) | 100.0 (85 C, 0.81 V) |
-| ss | 103.6 | 103.1 | 107.4 | 106.4 | 99.9 (85 C, 0.81 V) | 99.1 (85 C, 0.81 V) |
-| ff | 104.6 | 104.1 | 110.5 | 109.0 | 101.5 (85 C, 0.81 V) | 100.6 (85 C, 0.81 V) |
-| sf | 104.2 | 103.7 | 109.1 | 107.8 | 101.1 (85 C, 0.81 V) | 100.2 (85 C, 0.81 V) |
-| fs | 103.9 | 103.5 | 108.3 | 107.1 | 99.8 (85 C, 0.81 V) | 98.8 (85 C, 0.81 V) |
-| tt_passive_low | 104.9 | 104.4 | 109.1 | 107.8 | 101.4 (85 C, 0.81 V) | 100.4 (85 C, 0.81 V) |
-| tt_passive_high | 103.4 | 103.0 | 109.1 | 107.8 | 100.3 (85 C, 0.81 V) | 99.5 (85 C, 0.81 V) |
+| tt | 104.1 | 103.6 | 108.9 | 107.6 | 100.7 (85 C, 0.81 V) | 99.8 (85 C, 0.81 V) |
+| ss | 103.5 | 103.0 | 107.2 | 106.2 | 99.7 (85 C, 0.81 V) | 98.9 (85 C, 0.81 V) |
+| ff | 104.6 | 104.1 | 110.3 | 108.8 | 101.4 (85 C, 0.81 V) | 100.5 (85 C, 0.81 V) |
+| sf | 104.1 | 103.6 | 108.9 | 107.6 | 100.9 (85 C, 0.81 V) | 100.1 (85 C, 0.81 V) |
+| fs | 103.9 | 103.4 | 108.1 | 106.9 | 99.5 (85 C, 0.81 V) | 98.5 (85 C, 0.81 V) |
+| tt_passive_low | 104.9 | 104.3 | 108.9 | 107.6 | 101.2 (85 C, 0.81 V) | 100.2 (85 C, 0.81 V) |
+| tt_passive_high | 103.4 | 102.9 | 108.9 | 107.6 | 100.2 (85 C, 0.81 V) | 99.4 (85 C, 0.81 V) |
 
-Without the fault the least gain is 99.8 dB (fs, 85 C, 0.81 V). With it the least gain is 98.8 dB (fs, 85 C, 0.81 V), so the fault passes the specification's 80 dB row and stays a listed miss.
+Without the fault the least gain is 99.5 dB (fs, 85 C, 0.81 V). With it the least gain is 98.5 dB (fs, 85 C, 0.81 V), so the fault passes the specification's 80 dB row and stays a listed miss.
