@@ -49,21 +49,21 @@ GDS is written with Magic's default contact output, cut by cut. Diffusion and ta
 
 ## Op-amp
 
-`nakprim_opamp` is the two-stage op-amp of the plan: an NMOS composite input pair folded into PMOS composite fold sources and PMOS cascodes, an NMOS composite mirror that gives the first-stage output N1, and a composite output stage of 600 nA. CC1 returns from OUT to the fold node XB and CC2 to the internal node XM of the mirror's output device. The bias reference takes 100 nA at IBIAS, and every branch is a copy of it. The schematic is `blocks/opamp/nakprim_opamp.spice`. Each primitive cell passes DRC, LVS and extraction alone, and the top cell `nakprim_opamp` places and routes them.
+`nakprim_opamp` is the two-stage op-amp of the plan: an NMOS composite input pair folded into PMOS composite fold sources and PMOS cascodes, an NMOS composite mirror that gives the first-stage output N1, and a composite output stage of 550 nA. The fold sources carry 240 nA each, so the cascodes and the mirror carry 140 nA. CC1 returns from OUT to the fold node XB and CC2 to the internal node XM of the mirror's output device. The bias reference takes 100 nA at IBIAS, and every branch is a copy of it. The schematic is `blocks/opamp/nakprim_opamp.spice`. Each primitive cell passes DRC, LVS and extraction alone, and the top cell `nakprim_opamp` places and routes them.
 
 | cell | primitive | devices | area (um2) |
 |---|---|---|---|
 | `opamp_bias_n` | current mirror, interdigitated | MB0 (diode at IBIAS), MB1 | 373 |
 | `opamp_bias_p` | composite pair, diode | MB2 at VBP | 1172 |
-| `opamp_bias_cascode` | composite pair, diode | MB4 at VBPC | 1523 |
+| `opamp_bias_cascode` | composite pair, diode | MB4 at VBPC | 911 |
 | `opamp_tail` | current mirror, outputs only | MT, MB3 | 283 |
 | `opamp_input_pair` | centroid pair | M1, M2 | 782 |
-| `opamp_fold_sources` | centroid pair | M3, M4 | 3521 |
-| `opamp_cascodes` | centroid pair | M5, M6 | 992 |
-| `opamp_mirror` | current mirror, interdigitated | M7 (diode at MD), M8 | 1521 |
+| `opamp_fold_sources` | centroid pair | M3, M4 | 2973 |
+| `opamp_cascodes` | centroid pair | M5, M6 | 539 |
+| `opamp_mirror` | current mirror, interdigitated | M7 (diode at MD), M8 | 1481 |
 | `opamp_output_driver` | composite pair | M9 | 132 |
-| `opamp_output_load` | composite pair | M10 | 4821 |
-| `opamp_compensation` | MiM array, 3 x 5 with a ring of dummies | CC1 (3 units), CC2 (8 units) | 4632 |
+| `opamp_output_load` | composite pair | M10 | 4456 |
+| `opamp_compensation` | MiM array, 3 x 5 with a ring of dummies | CC1 (2 units), CC2 (9 units) | 4794 |
 
 The areas are those that `signoff run signoff/primitives.toml` reports. MB3 and the upper device of MB4 are drawn as two fingers of half the schematic's width, which LVS merges, so that both row ends are sources. The mirror's lower devices have one unit of two fingers each, which can't be made common-centroid, so the mirror is interdigitated.
 
@@ -84,7 +84,7 @@ Below each row runs a channel with one metal2 track for each net that passes. A 
 
 The ports VDD, VSS, INP, INN, OUT and IBIAS are labelled on metal in the top cell. INP, INN and IBIAS leave at the block's left edge, OUT at its right edge, and VDD and VSS are labelled on a supply strap.
 
-Every built layout, LEF and symbol netlist stays under 50 KB, but the specification's limit is not yet met for the extracted netlists. The op-amp's extracted netlist, `build/pex/nakprim_opamp.spice`, is one flat file of about 225 KB, and `make check` looks only at `build/mag`, `build/gds`, `build/netlist` and `build/lef`, so it does not see that file. The op-amp has no symbol netlist in `build/netlist` yet. Both stay open in `signoff/pending`. `build/mag/nakprim_opamp.mag` refers to its subcells in the same folder, and `build/gds/nakprim_opamp.gds` holds the top cell alone with references to its subcells, written by `scripts/gds_top.py` from Magic's full stream. To read the whole hierarchy into Magic, start Magic in `build/mag` and load `nakprim_opamp`, which reads its subcells from there. To merge the GDS files into one stream for a chip, read them all into one KLayout layout, which joins cells by name, and write it out.
+Every built layout, LEF and symbol netlist stays under 50 KB, but the specification's limit is not yet met for the extracted netlists. The op-amp's extracted netlist, `build/pex/nakprim_opamp.spice`, is one flat file of about 200 KB, and `make check` looks only at `build/mag`, `build/gds`, `build/netlist` and `build/lef`, so it does not see that file. The op-amp has no symbol netlist in `build/netlist` yet. Both stay open in `signoff/pending`. `build/mag/nakprim_opamp.mag` refers to its subcells in the same folder, and `build/gds/nakprim_opamp.gds` holds the top cell alone with references to its subcells, written by `scripts/gds_top.py` from Magic's full stream. To read the whole hierarchy into Magic, start Magic in `build/mag` and load `nakprim_opamp`, which reads its subcells from there. To merge the GDS files into one stream for a chip, read them all into one KLayout layout, which joins cells by name, and write it out.
 
 ```
 cd build/mag && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc nakprim_opamp
@@ -95,31 +95,35 @@ $PYTHON_EXE -c "import glob, klayout.db as db; layout = db.Layout(); [layout.rea
 
 ### Sizing
 
-`blocks/opamp/sizing.tcl` holds the sizing rules (a current density or W/L for each lower device, the ratio m for each upper device, area rules for the matched lower devices) and the equations of the paper. Run as `make sizing`, it sweeps the kit's devices, checks that the netlist holds the sizes that the rules give, runs the schematic and its studies, and writes the report `blocks/opamp/sizing.md`. The report holds every hand figure beside the simulated one, the offset budget, the common-mode window at 0.81 V, the headroom of every device at the extreme points and the planted fault `input_upper_as_lower`. The sizes are typed into the netlist by hand, and `tests/sizing.test` fails if the two disagree. `blocks/opamp/spec.tcl` holds the specification's rows and the design targets, and `tests/spec.test` compares it with the locked limits.
+`blocks/opamp/sizing.tcl` holds the sizing rules (a current density or W/L for each lower device, the ratio m for each upper device, area rules for the matched lower devices) and the equations of the paper. Run as `make sizing`, it sweeps the kit's devices, checks that the netlist holds the sizes that the rules give, runs the schematic and its studies, and writes the report `blocks/opamp/sizing.md`. The report holds every hand figure beside the simulated one, the offset budget, the common-mode window at 0.81 V, the headroom of every device at the extreme points and the planted fault `input_upper_as_lower`. The sizes are typed into the netlist by hand, and `tests/sizing.test` fails if the two disagree. `blocks/opamp/spec.tcl` holds the specification's rows, the design targets and the stability targets (a phase margin of 55 degrees and a gain margin of 10 dB at every locked point and every crossing), and `tests/spec.test` compares it with the locked limits.
 
 ### Results after extraction
 
-The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. Both decks solve with KLU, and the noise run switches back to the default solver, which alone supports noise analysis. `tests/opamp_bench.test` runs both decks on a two-pole behavioural model whose figures are worked out by hand.
+The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. The gain margin is read where the loop's phase first reaches -180 degrees, and a loop whose phase stays above it up to 100 MHz prints that in words. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. Both decks solve with KLU, and the noise run switches back to the default solver, which alone supports noise analysis. `tests/opamp_bench.test` runs both decks on a behavioural model of two or three poles whose figures are worked out by hand.
 
-`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 63 points in all. The table gives the worst value of each row from that run, as `.ci/run` made it on a clean clone, beside the worst of a run of the same benches on the schematic, made with a private configuration that left the layout out.
+`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification and at `ss_passive_low`, the crossing kept in CI, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 72 points in all. The table gives the worst value of each row from that run, as `.ci/run` made it on a clean clone at 57488a4, beside the worst of `signoff sim signoff/opamp.toml ac offset --schematic` on the same design.
 
 | row | limit | extracted | where | schematic | where |
 |---|---|---|---|---|---|
-| `dc_gain` | at least 80 dB | 101.3 dB | fs, 85 C, 0.81 V | 101.4 dB | fs, 85 C, 0.81 V |
-| `ugbw` | at least 150 kHz | 175.8 kHz | tt_passive_high, 85 C, 0.99 V | 175.1 kHz | tt_passive_high, 85 C, 0.99 V |
-| `phase_margin` | at least 50 deg | 54.5 deg | tt_passive_low, -40 C, 0.81 V | 72.6 deg | tt_passive_low, -40 C, 0.81 V |
-| `supply_current` | at most 1.5 uA | 1.32 uA | fs, 85 C, 0.99 V | 1.33 uA | fs, 85 C, 0.99 V |
-| `offset_sigma` | at most 3 mV | 1.22 mV | tt, 40 samples | 1.31 mV | tt, 40 samples |
-| `cmrr` | at least 70 dB | 83.7 dB | fs, -40 C, 0.99 V | 83.8 dB | fs, -40 C, 0.99 V |
-| `psrr` (stretch) | at least 70 dB | 64.5 dB, missed | fs, -40 C, 0.81 V | 63.5 dB, missed | fs, -40 C, 0.81 V |
-| `noise_1k` (stretch) | at most 300 nV/rtHz | 216.8 nV/rtHz | fs, 85 C, 0.99 V | 216.8 nV/rtHz | fs, 85 C, 0.99 V |
-| `area` (stretch) | at most 20,000 um2 | 31,354 um2, missed | bounding box | | |
+| `dc_gain` | at least 80 dB | 99.4 dB | ss, 85 C, 0.81 V | 99.6 dB | fs, 85 C, 0.81 V |
+| `ugbw` | at least 150 kHz | 163.3 kHz | tt_passive_high, 85 C, 0.99 V | 163.1 kHz | tt_passive_high, 85 C, 0.99 V |
+| `phase_margin` | at least 50 deg | 71.4 deg | ss_passive_low, -40 C, 0.81 V | 82.9 deg | ss_passive_low, -40 C, 0.81 V |
+| `supply_current` | at most 1.5 uA | 1.38 uA | fs, 85 C, 0.99 V | 1.39 uA | fs, 85 C, 0.99 V |
+| `offset_sigma` | at most 3 mV | 1.77 mV | tt, 40 samples | 1.52 mV | tt, 40 samples |
+| `cmrr` | at least 70 dB | 94.1 dB | fs, -40 C, 0.81 V | 93.4 dB | fs, -40 C, 0.81 V |
+| `psrr` (stretch) | at least 70 dB | 72.7 dB | fs, -40 C, 0.81 V | 72.1 dB | fs, -40 C, 0.81 V |
+| `noise_1k` (stretch) | at most 300 nV/rtHz | 256.4 nV/rtHz | fs, 85 C, 0.99 V | 256.4 nV/rtHz | fs, 85 C, 0.99 V |
+| `area` (stretch) | at most 20,000 um2 | 32,449 um2, missed | bounding box | | |
 
-The offset samples differ between the two runs, since the extracted devices are numbered in another order and draw other mismatch values. The phase margin is the row that extraction moves, and it is met by 4.5 degrees. With CC1 at two of the eleven MiM units, as first sized, the wiring at N1 cut it to 20 degrees at ss, -40 C and 0.81 V. CC1 now takes three units and CC2 eight, which keeps the margin above 60 degrees on the schematic with up to 120 fF added at N1. `doc/studies/compensation_split.rst` gives the figures. The slew rows have no bench yet.
+The offset samples differ between the two runs, since the extracted devices are numbered in another order and draw other mismatch values. The phase margin is the row that extraction moves most. The ac bench also prints the gain margin, which is no row of the specification. The design targets a phase margin of 55 degrees and a gain margin of 10 dB at every point, and the gain margin is 5.0 to 8.0 dB, so that target is not met. *The crossing runs* gives the reason, the attempts and the mend that brought the phase margin from 49.7 to 71.4 degrees at the worst crossing. The slew rows have no bench yet.
 
-The area is that of the bounding box. The cells alone take about 19,600 um2, so the stretch row can't be met by placement. The MiM array spends 35 units of area on 11 units of capacitance, and the output load and fold sources leave much of their n-well empty beside their upper rows.
+### Crossings
 
-The planted fault `input_upper_as_lower` costs 1 dB at most on the schematic and passes the gain row. After extraction its least gain is 100.7 dB against 101.3 dB without it, at fs, 85 C and 0.81 V, so it stays on the list of open items. `doc/studies/input_upper_as_lower.rst` gives the schematic's figures and the variants that were tried.
+`make crossings` runs the ac bench at the 40 crossings of process, passives, temperature and supply that the locked corners leave out, and the primitive samples' benches at 20, on the extracted netlists, and writes *Crossing runs after extraction* with the run that made it. It is not part of CI. Every binding row holds at every crossing, and the least phase margin is at `ss_passive_low`, -40 C, 0.81 V, which CI therefore keeps. `doc/studies/crossings.rst` gives the findings and `doc/studies/phase_margin_hand.tcl` the phase margin by hand at that point.
+
+The area is that of the bounding box. The cells alone take about 17,900 um2, which leaves about 2,100 um2 for the channels and gaps, and the present floorplan can't fit in that. The MiM array spends 35 units of area on 11 units of capacitance, the output load and fold sources leave much of their n-well empty beside their upper rows, and the mirror's long lower row sets the width of the lowest row.
+
+The planted fault `input_upper_as_lower` costs about 1 dB on the schematic and passes the gain row. After extraction it stays on the list of open items with its figures. `doc/studies/input_upper_as_lower.rst` gives the schematic's figures and the variants that were tried.
 
 ## Set-up and use
 
@@ -132,7 +136,7 @@ The project needs Magic, netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib an
 
 The last line of `signoff run` gives the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `.ci/run` prints.
 
-Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every file in `build/mag`, `build/gds`, `build/netlist` and `build/lef`), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
+Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every file in `build/mag`, `build/gds`, `build/netlist` and `build/lef`), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores), `make crossings` (the crossing study below, outside CI, about ten minutes on four cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
 
 ## Sign-off
 
