@@ -81,7 +81,7 @@ nets {
     }
     N1 {
         {pin cascodes.N1 C3}
-        {pin mirror.N1 C4 20}
+        {pin mirror.N1 C4 -15}
         {pin driver.N1 C4}
         {run {between input_pair tail} C3 C4}
     }
