@@ -31,7 +31,7 @@ op-amp ``ac``       tt, ss, ff, sf, fs, each with passives       1
 The primitive samples hold no resistor or capacitor, so they cross the
 processes alone. The run before the mend was made at commit cb4020e with
 ``WORKERS=4``, and its table was committed as e578696. The table in the tree
-was made at 0884c87 with ``WORKERS=8``. The ac bench was also run at the
+was made at 193b4b0 with ``WORKERS=8``. The ac bench was also run at the
 locked points of both designs with ``signoff sim signoff/opamp.toml ac``.
 
 The ac bench now prints ``gain_margin_db``, the loop gain's distance below
@@ -136,7 +136,7 @@ the phase margin.
 =================== ======================== ========================
 figure              72 locked points         40 crossings
 =================== ======================== ========================
-phase margin        71.4 deg, ss_passive_low 71.4 deg, ss_passive_low
+phase margin        71.3 deg, ss_passive_low 71.3 deg, ss_passive_low
                     -40 C, 0.81 V            -40 C, 0.81 V
 gain margin         5.0 dB, ss_passive_low,  5.0 dB, ss_passive_low,
                     -40 C, 0.99 V            -40 C, 0.99 V
@@ -155,7 +155,7 @@ noise at 1 kHz      256 nV/rtHz, fs, 85 C,   256 nV/rtHz, fs_passive_
 =================== ======================== ========================
 
 The locked points now include the nine of ``ss_passive_low`` (see below);
-over the 63 of the specification the least phase margin is 73.4 degrees
+over the 63 of the specification the least phase margin is 73.3 degrees
 (tt_passive_low, -40 C, 0.81 V). The phase margin target of 55 degrees holds
 at every point with 16 degrees to spare. The gain margin target of 10 dB does
 not, and the best figure is 5.0 dB. The rising slew of the output stage into
@@ -210,14 +210,14 @@ point             pole at OUT eq. 9   mirror pole hand      simulated
 before the mend,  2093        388     194         58.5      49.7
 ss_passive_low,
 -40 C, 0.81 V
-after the mend,   2295        520     310         61.2      71.4
+after the mend,   2284        520     310         61.1      71.3
 ss_passive_low,
 -40 C, 0.81 V
 ================= =========== ======= =========== ========= ==========
 
 The hand figure is 8.8 degrees high before the mend, where the pair is more
-peaked than the two-pole form gives, and 10.3 degrees low after it, where the
-form's pair and doublet take 28.8 degrees and the loop loses 18.6.
+peaked than the two-pole form gives, and 10.2 degrees low after it, where the
+form's pair and doublet take 28.9 degrees and the loop loses 18.7.
 ``tests/phase_margin_hand.test`` compares the two from fixtures in
 ``tests/cases`` with a tolerance of 10 degrees, and the case after the mend
 is a listed miss. A factor of 2 in the pole at OUT moves the hand figure by

@@ -101,13 +101,13 @@ $PYTHON_EXE -c "import glob, klayout.db as db; layout = db.Layout(); [layout.rea
 
 The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. The gain margin is read where the loop's phase first reaches -180 degrees, and a loop whose phase stays above it up to 100 MHz prints that in words. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. Both decks solve with KLU, and the noise run switches back to the default solver, which alone supports noise analysis. `tests/opamp_bench.test` runs both decks on a behavioural model of two or three poles whose figures are worked out by hand.
 
-`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification and at `ss_passive_low`, the crossing kept in CI, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 72 points in all. The table gives the worst value of each row from that run, as `.ci/run` made it on a clean clone at 57488a4, beside the worst of `signoff sim signoff/opamp.toml ac offset --schematic` on the same design.
+`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification and at `ss_passive_low`, the crossing kept in CI, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 72 points in all. The table gives the worst value of each row from `signoff sim signoff/opamp.toml ac offset` on the extracted op-amp at 193b4b0, which runs the same benches and points as `signoff run`, beside the worst of the same command with `--schematic`. The area is the one that `signoff run` reported in `.ci/run` on a clean clone.
 
 | row | limit | extracted | where | schematic | where |
 |---|---|---|---|---|---|
 | `dc_gain` | at least 80 dB | 99.4 dB | ss, 85 C, 0.81 V | 99.6 dB | fs, 85 C, 0.81 V |
 | `ugbw` | at least 150 kHz | 163.3 kHz | tt_passive_high, 85 C, 0.99 V | 163.1 kHz | tt_passive_high, 85 C, 0.99 V |
-| `phase_margin` | at least 50 deg | 71.4 deg | ss_passive_low, -40 C, 0.81 V | 82.9 deg | ss_passive_low, -40 C, 0.81 V |
+| `phase_margin` | at least 50 deg | 71.3 deg | ss_passive_low, -40 C, 0.81 V | 82.9 deg | ss_passive_low, -40 C, 0.81 V |
 | `supply_current` | at most 1.5 uA | 1.38 uA | fs, 85 C, 0.99 V | 1.39 uA | fs, 85 C, 0.99 V |
 | `offset_sigma` | at most 3 mV | 1.77 mV | tt, 40 samples | 1.52 mV | tt, 40 samples |
 | `cmrr` | at least 70 dB | 94.1 dB | fs, -40 C, 0.81 V | 93.4 dB | fs, -40 C, 0.81 V |
@@ -115,7 +115,7 @@ The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD a
 | `noise_1k` (stretch) | at most 300 nV/rtHz | 256.4 nV/rtHz | fs, 85 C, 0.99 V | 256.4 nV/rtHz | fs, 85 C, 0.99 V |
 | `area` (stretch) | at most 20,000 um2 | 32,449 um2, missed | bounding box | | |
 
-The offset samples differ between the two runs, since the extracted devices are numbered in another order and draw other mismatch values. The phase margin is the row that extraction moves most. The ac bench also prints the gain margin, which is no row of the specification. The design targets a phase margin of 55 degrees and a gain margin of 10 dB at every point, and the gain margin is 5.0 to 8.0 dB, so that target is not met. *The crossing runs* gives the reason, the attempts and the mend that brought the phase margin from 49.7 to 71.4 degrees at the worst crossing. The slew rows have no bench yet.
+The offset samples differ between the two runs, since the extracted devices are numbered in another order and draw other mismatch values. The phase margin is the row that extraction moves most. The ac bench also prints the gain margin, which is no row of the specification. The design targets a phase margin of 55 degrees and a gain margin of 10 dB at every point, and the gain margin is 5.0 to 8.0 dB, so that target is not met. *The crossing runs* gives the reason, the attempts and the mend that brought the phase margin from 49.7 to 71.3 degrees at the worst crossing. The slew rows have no bench yet.
 
 ### Crossings
 
@@ -123,7 +123,7 @@ The offset samples differ between the two runs, since the extracted devices are 
 
 The area is that of the bounding box. The cells alone take about 17,900 um2, which leaves about 2,100 um2 for the channels and gaps, and the present floorplan can't fit in that. The MiM array spends 35 units of area on 11 units of capacitance, the output load and fold sources leave much of their n-well empty beside their upper rows, and the mirror's long lower row sets the width of the lowest row.
 
-The planted fault `input_upper_as_lower` costs about 1 dB on the schematic and passes the gain row. After extraction it stays on the list of open items with its figures. `doc/studies/input_upper_as_lower.rst` gives the schematic's figures and the variants that were tried.
+The planted fault `input_upper_as_lower` costs about 1 dB on the schematic and passes the gain row. After extraction its least gain is 98.4 dB against 99.4 dB without it, at fs, 85 C and 0.81 V, so it stays on the list of open items. `doc/studies/input_upper_as_lower.rst` gives the schematic's figures and the variants that were tried.
 
 ## Set-up and use
 
