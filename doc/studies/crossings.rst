@@ -278,7 +278,7 @@ Review
 
 Before the mend was built, one reviewer who had no part in it got the
 requirements and the plan and looked for a case that breaks it. The findings
-and their outcome are rows 13.1 to 13.7 of the project's design review. The
+and their outcome are rows 13.1 to 13.7 of *Design review*, section Crossing runs. The
 one that changed the design was the rising slew, which fell under 40 V/ms with
 500 nA in the output stage, so the output stage takes 550 nA.
 
