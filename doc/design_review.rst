@@ -243,7 +243,7 @@ misses and the reviewer's findings, with the run that covers each.
    * - 13.5
      - Review: the DC gain at tt, 27 C, 0.9 V is under the sizing's 105 dB target.
      - minor
-     - It was 104.8 dB before the mend and is 104.2 dB on the schematic after it.
+     - It was 104.8 dB before the mend and is 104.1 dB on the schematic after it.
        The 80 dB row holds with about 19 dB to spare.
      - The sizing report, section Op-amp at tt, 27 C, 0.9 V.
    * - 13.6
@@ -252,7 +252,8 @@ misses and the reviewer's findings, with the run that covers each.
        about three sigma under their nominal 7 and 8 mV.
      - minor
      - The rule holds in every sample. Before the mend the nominal margins were 2
-       and 4 mV. Not run again on the final design.
+       and 4 mV, and the final design's least is 5 mV for M6. The mismatch runs
+       were not repeated on the final design.
      - The sizing report, section Headroom, nominal only.
    * - 13.7
      - Review: under mismatch, 24 of 40 samples at tt, 27 C, 0.9 V had a CMRR under

@@ -16,17 +16,25 @@ The runs
 sign-off configurations and add the crossing corners, so that models, corners
 and netlists are those of sign-off.
 
-=================== ========================================== ========
-bench               points                                     samples
-=================== ========================================== ========
-op-amp ``ac``       tt, ss, ff, sf, fs, each with passives       1
-                    low and high, at -40 and 85 C and at 0.81
-                    and 0.99 V (40 points)
-``composite``       tt, ss, ff, sf, fs at -40 and 85 C and at    1
-                    0.81 and 0.99 V (20 points)
-``mirror``          the same 20 points                           1
-``pair_mc``         the same 20 points                           40
-=================== ========================================== ========
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - bench
+     - points
+     - samples
+   * - op-amp ``ac``
+     - tt, ss, ff, sf, fs, each with passives low and high, at -40 and 85 C and at 0.81 and 0.99 V (40 points)
+     - 1
+   * - ``composite``
+     - tt, ss, ff, sf, fs at -40 and 85 C and at 0.81 and 0.99 V (20 points)
+     - 1
+   * - ``mirror``
+     - the same 20 points
+     - 1
+   * - ``pair_mc``
+     - the same 20 points
+     - 40
 
 The primitive samples hold no resistor or capacitor, so they cross the
 processes alone. The run before the mend was made at commit cb4020e with
@@ -56,22 +64,31 @@ The gain margin was 1.8 to 5.2 dB at every crossing and every locked point. The
 loop has a lightly damped pair of poles at 500 to 750 kHz, and its phase falls
 through -180 degrees there within an octave.
 
-=================== ======================== ========================
-figure              63 locked points         40 crossings
-=================== ======================== ========================
-phase margin        54.5 deg, tt_passive_low 49.7 deg, ss_passive_low
-                    -40 C, 0.81 V            -40 C, 0.81 V
-gain margin         1.9 dB, ss, -40 C,       1.8 dB, ss_passive_low,
-                    0.9 V                    -40 C, 0.99 V
-unity-gain          175.8 kHz, tt_passive_   173.5 kHz, fs_passive_
-frequency           high, 85 C, 0.99 V       high, 85 C, 0.99 V
-DC gain             101.3 dB, fs, 85 C,      100.7 dB, fs_passive_
-                    0.81 V                   high, 85 C, 0.81 V
-supply current      1.323 uA, fs, 85 C,      1.323 uA, fs_passive_
-                    0.99 V                   low, 85 C, 0.99 V
-PSRR (stretch)      64.5 dB, fs, -40 C,      64.5 dB, fs_passive_
-                    0.81 V                   high, -40 C, 0.81 V
-=================== ======================== ========================
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - figure
+     - 63 locked points
+     - 40 crossings
+   * - phase margin
+     - 54.5 deg, tt_passive_low, -40 C, 0.81 V
+     - 49.7 deg, ss_passive_low, -40 C, 0.81 V
+   * - gain margin
+     - 1.9 dB, ss, -40 C, 0.9 V
+     - 1.8 dB, ss_passive_low, -40 C, 0.99 V
+   * - unity-gain frequency
+     - 175.8 kHz, tt_passive_high, 85 C, 0.99 V
+     - 173.5 kHz, fs_passive_high, 85 C, 0.99 V
+   * - DC gain
+     - 101.3 dB, fs, 85 C, 0.81 V
+     - 100.7 dB, fs_passive_high, 85 C, 0.81 V
+   * - supply current
+     - 1.323 uA, fs, 85 C, 0.99 V
+     - 1.323 uA, fs_passive_low, 85 C, 0.99 V
+   * - PSRR (stretch)
+     - 64.5 dB, fs, -40 C, 0.81 V
+     - 64.5 dB, fs_passive_high, -40 C, 0.81 V
 
 The primitive samples held every row at every crossing, before and after the
 mend, which left them unchanged. The least figures are 56.9 dB of NMOS
@@ -133,29 +150,40 @@ keeps 30 mV at fs, -40 C. The hand unity-gain target of the sizing went from
 250 to 210 kHz, since the crossing at the cold, low capacitance corners sets
 the phase margin.
 
-=================== ======================== ========================
-figure              72 locked points         40 crossings
-=================== ======================== ========================
-phase margin        71.3 deg, ss_passive_low 71.3 deg, ss_passive_low
-                    -40 C, 0.81 V            -40 C, 0.81 V
-gain margin         5.0 dB, ss_passive_low,  5.0 dB, ss_passive_low,
-                    -40 C, 0.99 V            -40 C, 0.99 V
-unity-gain          163.3 kHz, tt_passive_   160.7 kHz, fs_passive_
-frequency           high, 85 C, 0.99 V       high, 85 C, 0.99 V
-DC gain             99.4 dB, ss, 85 C,       99.0 dB, ss_passive_
-                    0.81 V                   high, 85 C, 0.81 V
-supply current      1.380 uA, fs, 85 C,      1.380 uA, fs_passive_
-                    0.99 V                   low, 85 C, 0.99 V
-CMRR                94.1 dB, fs, -40 C,      94.1 dB, fs_passive_
-                    0.81 V                   low, -40 C, 0.81 V
-PSRR (stretch)      72.7 dB, fs, -40 C,      72.7 dB, fs_passive_
-                    0.81 V                   high, -40 C, 0.81 V
-noise at 1 kHz      256 nV/rtHz, fs, 85 C,   256 nV/rtHz, fs_passive_
-(stretch)           0.99 V                   low, 85 C, 0.99 V
-=================== ======================== ========================
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
 
-The locked points now include the nine of ``ss_passive_low`` (see below);
-over the 63 of the specification the least phase margin is 73.3 degrees
+   * - figure
+     - 72 locked points
+     - 40 crossings
+   * - phase margin
+     - 71.3 deg, ss_passive_low, -40 C, 0.81 V
+     - 71.3 deg, ss_passive_low, -40 C, 0.81 V
+   * - gain margin
+     - 5.0 dB, ss_passive_low, -40 C, 0.99 V
+     - 5.0 dB, ss_passive_low, -40 C, 0.99 V
+   * - unity-gain frequency
+     - 163.3 kHz, tt_passive_high, 85 C, 0.99 V
+     - 160.7 kHz, fs_passive_high, 85 C, 0.99 V
+   * - DC gain
+     - 99.4 dB, ss, 85 C, 0.81 V
+     - 99.0 dB, ss_passive_high, 85 C, 0.81 V
+   * - supply current
+     - 1.380 uA, fs, 85 C, 0.99 V
+     - 1.380 uA, fs_passive_low, 85 C, 0.99 V
+   * - CMRR
+     - 94.1 dB, fs, -40 C, 0.81 V
+     - 94.1 dB, fs_passive_low, -40 C, 0.81 V
+   * - PSRR (stretch)
+     - 72.7 dB, fs, -40 C, 0.81 V
+     - 72.7 dB, fs_passive_high, -40 C, 0.81 V
+   * - noise at 1 kHz (stretch)
+     - 256 nV/rtHz, fs, 85 C, 0.99 V
+     - 256 nV/rtHz, fs_passive_low, 85 C, 0.99 V
+
+The locked points now include the nine of ``ss_passive_low`` (see below).
+Over the 63 of the specification the least phase margin is 73.3 degrees
 (tt_passive_low, -40 C, 0.81 V). The phase margin target of 55 degrees holds
 at every point with 16 degrees to spare. The gain margin target of 10 dB does
 not, and the best figure is 5.0 dB. The rising slew of the output stage into
@@ -203,17 +231,28 @@ the mirror, whose pole g_m7 / C_MD and zero at twice it make a doublet. The
 capacitances at N1, MD and XM are the extracted wiring with the gates and
 junctions of the operating point.
 
-================= =========== ======= =========== ========= ==========
-point             pole at OUT eq. 9   mirror pole hand      simulated
-                  (kHz)       (kHz)   (kHz)       (deg)     (deg)
-================= =========== ======= =========== ========= ==========
-before the mend,  2093        388     194         58.5      49.7
-ss_passive_low,
--40 C, 0.81 V
-after the mend,   2284        520     310         61.1      71.3
-ss_passive_low,
--40 C, 0.81 V
-================= =========== ======= =========== ========= ==========
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - point
+     - pole at OUT (kHz)
+     - eq. 9 (kHz)
+     - mirror pole (kHz)
+     - hand (deg)
+     - simulated (deg)
+   * - before the mend, ss_passive_low, -40 C, 0.81 V
+     - 2093
+     - 388
+     - 194
+     - 58.5
+     - 49.7
+   * - after the mend, ss_passive_low, -40 C, 0.81 V
+     - 2284
+     - 520
+     - 310
+     - 61.1
+     - 71.3
 
 The hand figure is 8.8 degrees high before the mend, where the pair is more
 peaked than the two-pole form gives, and 10.2 degrees low after it, where the
