@@ -36,15 +36,23 @@ let t_db = db(t)
 let t_phase = 180/pi*cph(t)
 meas ac dc_gain_db find t_db at=1
 
-* The crossing is found again on a fine linear sweep around the coarse one. The fine
-* sweep runs outside the if blocks and takes its limits from variables, because $& reads
-* only the current plot.
-* A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees.
+* The crossing and the gain margin are found again on one fine sweep that spans the
+* 0 dB crossing and the first -180 degree crossing of the coarse one, since each ac
+* analysis solves the operating point again and costs about a second on the extracted
+* netlist. The fine sweep runs outside the if blocks and takes its limits from
+* variables, because $& reads only the current plot. It starts where the phase is still
+* above -180 degrees, so its phase unwrapped from the first point is on the coarse branch.
+* A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, and a loop whose
+* phase never reaches -180 degrees prints that in words and no gain margin.
 let crossings = 0
 if t_db[0] > 0
   if vecmin(t_db) < 0
     let crossings = 1
   end
+end
+let phase_crossings = 0
+if vecmin(t_phase) < -180
+  let phase_crossings = 1
 end
 let low_hz = 1
 let high_hz = 2
@@ -55,19 +63,34 @@ if crossings > 0
   let low_hz = coarse_hz/1.3
   let high_hz = coarse_hz*1.3
 end
+if phase_crossings > 0
+  meas ac coarse_turn_hz when t_phase=-180 fall=1
+  if crossings > 0
+    if coarse_turn_hz/1.3 < low_hz
+      let low_hz = coarse_turn_hz/1.3
+    end
+    if coarse_turn_hz*1.3 > high_hz
+      let high_hz = coarse_turn_hz*1.3
+    end
+  else
+    let low_hz = coarse_turn_hz/1.3
+    let high_hz = coarse_turn_hz*1.3
+  end
+end
 set low = "$&low_hz"
 set high = "$&high_hz"
 alter iprobe acmag = 0
 alter vprobe acmag = 1
-ac lin 53 $low $high
+ac dec 100 $low $high
 let fine_tv = -v(out)/v(inn)
 alter vprobe acmag = 0
 alter iprobe acmag = 1
-ac lin 53 $low $high
+ac dec 100 $low $high
 let fine_share = i(vprobe)
 let fine_t = (ac3.fine_tv*fine_share + fine_share - 1)/(ac3.fine_tv*(1 - fine_share) + 2 - fine_share)
 let fine_db = db(fine_t)
 let fine_phase = 180/pi*ph(fine_t)
+let turn_phase = 180/pi*cph(fine_t)
 let ugbw_khz = 0
 let phase_margin_deg = -180
 if ac2.crossings > 0
@@ -80,38 +103,8 @@ if ac2.crossings > 0
   let phase_margin_deg = 180 + crossing_phase
 end
 print ugbw_khz phase_margin_deg
-
-* gain margin, where the phase of the coarse sweep first reaches -180 degrees,
-* found again on a fine sweep around it. The fine sweep starts where the phase is
-* still above -180 degrees, so its phase unwrapped from the first point is on the
-* coarse branch. Its vectors live in ac2, the coarse plot, for the same reason as above.
-setplot ac2
-let phase_crossings = 0
-if vecmin(t_phase) < -180
-  let phase_crossings = 1
-end
-let turn_low_hz = 1
-let turn_high_hz = 2
-if phase_crossings > 0
-  meas ac coarse_turn_hz when t_phase=-180 fall=1
-  let turn_low_hz = coarse_turn_hz/1.3
-  let turn_high_hz = coarse_turn_hz*1.3
-end
-set low = "$&turn_low_hz"
-set high = "$&turn_high_hz"
-alter iprobe acmag = 0
-alter vprobe acmag = 1
-ac lin 27 $low $high
-let turn_tv = -v(out)/v(inn)
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac lin 27 $low $high
-let turn_share = i(vprobe)
-let turn_t = (ac5.turn_tv*turn_share + turn_share - 1)/(ac5.turn_tv*(1 - turn_share) + 2 - turn_share)
-let turn_db = db(turn_t)
-let turn_phase = 180/pi*cph(turn_t)
 if ac2.phase_crossings > 0
-  meas ac turn_gain_db find turn_db when turn_phase=-180 fall=1
+  meas ac turn_gain_db find fine_db when turn_phase=-180 fall=1
   let gain_margin_db = -turn_gain_db
   print gain_margin_db
 else

@@ -19,9 +19,10 @@ namespace eval ::nakprim::crossings {
             config doc/studies/crossings_opamp.toml
             limits signoff/opamp.limits.toml
             passives {low high}
-            figures {supply_current_ua dc_gain_db coarse_hz coarse_phase ugbw_hz wrapped_phase
-                     ugbw_khz phase_margin_deg coarse_turn_hz gain_margin_db cmrr_db psrr_db noise_1k_nv}
-            optional {coarse_hz coarse_phase ugbw_hz wrapped_phase coarse_turn_hz}
+            figures {supply_current_ua dc_gain_db coarse_hz coarse_phase coarse_turn_hz ugbw_hz
+                     wrapped_phase ugbw_khz phase_margin_deg turn_gain_db gain_margin_db cmrr_db psrr_db
+                     noise_1k_nv}
+            optional {coarse_hz coarse_phase coarse_turn_hz ugbw_hz wrapped_phase turn_gain_db}
             none {gain_margin_db {gain_margin: none}}
         }
         composite {
