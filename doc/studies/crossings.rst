@@ -39,7 +39,7 @@ and netlists are those of sign-off.
 The primitive samples hold no resistor or capacitor, so they cross the
 processes alone. The run before the mend was made at commit cb4020e with
 ``WORKERS=4``, and its table was committed as e578696. The table in the tree
-was made at 193b4b0 with ``WORKERS=8``. The ac bench was also run at the
+was made at 0da59a7 with ``WORKERS=6``. The ac bench was also run at the
 locked points of both designs with ``signoff sim signoff/opamp.toml ac``.
 
 The ac bench now prints ``gain_margin_db``, the loop gain's distance below

@@ -101,7 +101,7 @@ $PYTHON_EXE -c "import glob, klayout.db as db; layout = db.Layout(); [layout.rea
 
 The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. The gain margin is read where the loop's phase first reaches -180 degrees, and a loop whose phase stays above it up to 100 MHz prints that in words. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. Both decks solve with KLU, and the noise run switches back to the default solver, which alone supports noise analysis. `tests/opamp_bench.test` runs both decks on a behavioural model of two or three poles whose figures are worked out by hand.
 
-`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification and at `ss_passive_low`, the crossing kept in CI, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 72 points in all. The table gives the worst value of each row from `signoff sim signoff/opamp.toml ac offset` on the extracted op-amp at 193b4b0, which runs the same benches and points as `signoff run`, beside the worst of the same command with `--schematic`. The area is the one that `signoff run` reported in `.ci/run` on a clean clone.
+`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification and at `ss_passive_low`, the crossing kept in CI, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 72 points in all. The table gives the worst value of each row from `signoff sim signoff/opamp.toml ac offset` on the extracted op-amp at 0da59a7, which runs the same benches and points as `signoff run`, beside the worst of the same command with `--schematic`. The area is the one that `signoff run` reported in `.ci/run` on a clean clone.
 
 | row | limit | extracted | where | schematic | where |
 |---|---|---|---|---|---|
