@@ -10,7 +10,10 @@ xdut vdd 0 inp inn out ibias nakprim_opamp
 
 * KLU solves the extracted netlist about five times faster than the default
 * solver. Noise analysis is not supported with KLU, so the noise run switches back.
-.option klu
+* Each analysis solves the operating point again, and the first plain Newton attempt
+* fails on the extracted netlist at every point, so noopiter goes straight to gmin
+* stepping. That saves about a fifth of each run and gives the same figures.
+.option klu noopiter
 
 .control
 set num_threads=1
