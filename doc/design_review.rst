@@ -262,6 +262,15 @@ misses and the reviewer's findings, with the run that covers each.
      - The supply mend raised the nominal CMRR from 82 to 93 dB. Not run under
        mismatch on the final design.
      - The ac bench under mismatch, which the next issue's ``make mc`` runs.
+   * - 13.8
+     - CI on two cores at 13dc281 took 2814 s, over the budget of 45 minutes. The
+       ``mirror_short_gain`` fault runs the ac bench at 72 points on signoff's own
+       extraction of the faulted layout, and each run solves eight operating points
+       whose plain Newton attempt always failed before gmin stepping.
+     - minor
+     - The ac bench sets ``noopiter``, which saves about a fifth of each run and
+       gives the same figures at all 72 points.
+     - The 2-core CI wall time recorded in each closing note.
 
 The reviewer found no second stable state, no start-up failure at any corner,
 temperature or supply with the supply ramped over 1 us to 1 ms, and a common-mode
