@@ -41,9 +41,8 @@ meas ac dc_gain_db find t_db at=1
 
 * The crossing and the gain margin are found again on one fine sweep that spans the
 * 0 dB crossing and the first -180 degree crossing of the coarse one, since each ac
-* analysis solves the operating point again and costs about a second on the extracted
-* netlist. The fine sweep runs outside the if blocks and takes its limits from
-* variables, because $& reads only the current plot. It starts where the phase is still
+* analysis solves the operating point again. The fine sweep runs outside the if blocks
+* and takes its limits from variables, because $& reads only the current plot. It starts where the phase is still
 * above -180 degrees, so its phase unwrapped from the first point is on the coarse branch.
 * A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, and a loop whose
 * phase never reaches -180 degrees prints that in words and no gain margin.
