@@ -268,8 +268,9 @@ misses and the reviewer's findings, with the run that covers each.
        extraction of the faulted layout, and each run solves eight operating points
        whose plain Newton attempt always failed before gmin stepping.
      - minor
-     - The ac bench sets ``noopiter``, which saves about a fifth of each run and
-       gives the same figures at all 72 points.
+     - The ac bench sets ``noopiter``, which saves about a fifth of a single run
+       measured alone and gives the same figures at all 72 points. Two later CI
+       runs took 2643 and 2815 s, so the budget is still not held reliably.
      - The 2-core CI wall time recorded in each closing note.
 
 The reviewer found no second stable state, no start-up failure at any corner,
