@@ -101,7 +101,7 @@ $PYTHON_EXE -c "import glob, klayout.db as db; layout = db.Layout(); [layout.rea
 
 The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. The gain margin is read where the loop's phase first reaches -180 degrees, and a loop whose phase stays above it up to 100 MHz prints that in words. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. Both decks solve with KLU, and the noise run switches back to the default solver, which alone supports noise analysis. `tests/opamp_bench.test` runs both decks on a behavioural model of two or three poles whose figures are worked out by hand.
 
-`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification and at `ss_passive_low`, the crossing kept in CI, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 72 points in all. The table gives the worst value of each row from `signoff sim signoff/opamp.toml ac offset` on the extracted op-amp at 0da59a7, which runs the same benches and points as `signoff run`, beside the worst of the same command with `--schematic`. The area is the one that `signoff run` reported in `.ci/run` on a clean clone.
+`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification and at `ss_passive_low`, the crossing kept in CI, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 72 points in all. The table gives the worst value of each row from `signoff sim signoff/opamp.toml ac offset` on the extracted op-amp at 0da59a7, which runs the same benches and points as `signoff run`, beside the worst of the same command with `--schematic`. The slew rows come from `signoff sim signoff/opamp.toml slew` at c24b2fc, on the extracted op-amp and with `--schematic`. The area is the one that `signoff run` reported in `.ci/run` on a clean clone.
 
 | row | limit | extracted | where | schematic | where |
 |---|---|---|---|---|---|
@@ -113,9 +113,25 @@ The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD a
 | `cmrr` | at least 70 dB | 94.1 dB | fs, -40 C, 0.81 V | 93.4 dB | fs, -40 C, 0.81 V |
 | `psrr` (stretch) | at least 70 dB | 72.7 dB | fs, -40 C, 0.81 V | 72.1 dB | fs, -40 C, 0.81 V |
 | `noise_1k` (stretch) | at most 300 nV/rtHz | 256.4 nV/rtHz | fs, 85 C, 0.99 V | 256.4 nV/rtHz | fs, 85 C, 0.99 V |
+| `slew_rise` (stretch) | at least 40 V/ms | 39.75 V/ms, missed | sf, -40 C, 0.81 V | 40.47 V/ms | sf, -40 C, 0.81 V |
+| `slew_fall` (stretch) | at least 40 V/ms | 30.17 V/ms, missed | tt_passive_high, 85 C, 0.9 V | 29.97 V/ms, missed | tt_passive_high, 85 C, 0.9 V |
 | `area` (stretch) | at most 20,000 um2 | 32,449 um2, missed | bounding box | | |
 
-The offset samples differ between the two runs, since the extracted devices are numbered in another order and draw other mismatch values. The phase margin is the row that extraction moves most. The ac bench also prints the gain margin, which is no row of the specification. The design targets a phase margin of 55 degrees and a gain margin of 10 dB at every point, and the gain margin is 5.0 to 8.0 dB, so that target is not met. *The crossing runs* gives the reason, the attempts and the mend that brought the phase margin from 49.7 to 71.3 degrees at the worst crossing. The slew rows have no bench yet.
+The offset samples differ between the two runs, since the extracted devices are numbered in another order and draw other mismatch values. The phase margin is the row that extraction moves most. The ac bench also prints the gain margin, which is no row of the specification. The design targets a phase margin of 55 degrees and a gain margin of 10 dB at every point, and the gain margin is 5.0 to 8.0 dB, so that target is not met. *The crossing runs* gives the reason, the attempts and the mend that brought the phase margin from 49.7 to 71.3 degrees at the worst crossing.
+
+### Slew
+
+The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V, with 10 pF on OUT. The input steps by 0.2 V in 10 ns, so OUT steps 0.2 V down from 0.55 V and back, each edge with 50 us to settle. A follower can't be used, since at 0.81 V its output can't rise far above 0.59 V and the input pair cuts off below about 0.51 V, while the inverting stage keeps both inputs near 0.55 V. The feedback network is an ideal source that holds INN at the mean of the input and OUT, which is what two equal resistors would do, but it neither loads OUT nor forms a pole with the 90 um2 of gate on INN. The deck prints the slew of each edge from 10 to 90 % of 0.2 V, taken from the level before the edge, and the time to settle within 2 mV of the level at the end of its window. An edge that stops short of 90 % fails its measure and voids the run. The transient has a fixed stop time of 102 us and a largest step of 50 ns. On the extracted netlist a run takes about 8 s of one core. Without a shunt of 1e18 ohm at every node it took over ten minutes, at about 55 Newton iterations a time step, and the shunt moves neither slew by 0.01 %.
+
+The two edges are set by different currents. On the rising edge N1 falls until the driver M9 is off, and the output load M10 charges the 10 pF and both compensation capacitors, whose other plates sit at the low-impedance nodes XB and XM, with its fixed current. The edge is a straight line. On the falling edge the driver can sink far more than the 550 nA, so the first stage sets the rate, through the input pair's current into the compensation capacitors. In a gain of -1 the pair sees half the output's error, at most 0.1 V, and its current falls with tanh of that error over 2 n kT/q as the edge goes on, so the edge rounds off towards its end. Integrating dV/dt = (I_tail/C_C) tanh(e/(4 n kT/q)) from an error of 0.18 V to 0.02 V gives the 10 to 90 % time. The inputs below are those of the sizing report at tt, 27 C, 0.9 V, with n = 1.331 and the 214 fF of a MiM unit.
+
+| edge | hand form | hand | extracted, tt, 27 C, 0.9 V |
+|---|---|---|---|
+| rise | I_10 / (C_L + C_C), 556 nA into 12.35 pF | 45.0 V/ms | 43.29 V/ms |
+| fall, tail current at full switching | I_T / C_C, 203 nA into 2.354 pF | 86.2 V/ms | 40.74 V/ms |
+| fall, pair current as the error shrinks | 0.16 V / (C_C 4 n kT/q / I_T ln(sinh(0.18/k) / sinh(0.02/k))), k = 4 n kT/q | 40.7 V/ms | 40.74 V/ms |
+
+The rising edge matches the output stage's current within 4 %. The falling edge is half what the full tail current would give, since the pair never switches fully, and the hand form that follows the pair's current matches it within 0.2 %. The output stage's current sets no bound on the falling edge. The falling edge therefore scales with the first stage's bandwidth, I_T/(C_C 4 n kT/q). It misses the stretch row at 21 of the 72 points, at every process at 85 C, where kT/q is 19 % larger than at 27 C and the edge gives about 34.9 V/ms, and with high passives at 27 and 85 C, least 30.17 V/ms at 85 C. The rising edge misses it at ss and sf, -40 C, 0.81 V, by 0.25 V/ms at most. Its slope is not quite constant but dips while N1 is lowest, to 37.6 V/ms at sf, -40 C, 0.81 V against 41.5 V/ms at tt, which has not been analysed further. Settling to 2 mV takes 5.7 to 11.2 us on the falling edge and 6.1 to 10.6 us on the rising edge over the 72 points. `tests/slew_bench.test` runs the deck on behavioural op-amps whose edges, settling time and failures are worked out by hand.
 
 ### Crossings
 
@@ -167,7 +183,7 @@ The bare ring samples can't pass signoff's LVS, which refuses a cell with no dev
 
 `signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl`. The supplies' 4,900 or so such elements made each ac run about five times slower, which would have taken CI past its hour. `doc/studies/supply_wiring.tcl` runs the ac bench on both netlists at ss, -40 C and 0.81 V and writes *The ac bench with and without the supplies' wiring*, where every figure agrees within 0.3 %. The study needs a built extraction and is not part of `make test`. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
 
-Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units of CC1 and CC2 to a tenth of their area and must fail the phase margin. `mirror_short_lvs` and `mirror_short_gain` take the mirror's output pin N1 onto the route of MD and must fail LVS and the DC gain. signoff simulates a project's own extraction only when it matches the schematic, which a short never does, so the build of `mirror_short_gain` drops the extracted path from the configuration in the fault's copy, and its row runs on signoff's own extraction. `input_upper_as_lower` makes the input pair's upper devices equal to the lower ones and is meant to fail the DC gain, but it does not (see Results after extraction). `tests/faults.test` checks that every patch still applies to the tree without fuzz.
+Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units of CC1 and CC2 to a tenth of their area and must fail the phase margin. `mirror_short_lvs` and `mirror_short_gain` take the mirror's output pin N1 onto the route of MD and must fail LVS and the DC gain. signoff simulates a project's own extraction only when it matches the schematic, which a short never does, so the build of `mirror_short_gain` drops the extracted path from the configuration in the fault's copy, and its row runs on signoff's own extraction. That copy also sets the parasitics to capacitance alone. With the resistors of the supply wiring, an ac run of the faulted layout took 65 s at tt, 85 C and 0.99 V against 4 s without them, and the fault took CI past 45 minutes by itself. The short takes the loop gain at 1 Hz to -95 dB with the resistors and -89 dB without, far under the row's 80 dB either way. `input_upper_as_lower` makes the input pair's upper devices equal to the lower ones and is meant to fail the DC gain, but it does not (see Results after extraction). `tests/faults.test` checks that every patch still applies to the tree without fuzz.
 
 ## Layout of the repository
 
