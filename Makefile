@@ -13,7 +13,7 @@ OPAMP_PARTS := $(filter opamp_%,$(NAMES))
 BLOCKS := nakprim_opamp
 PACKAGE := $(wildcard nakprim/*.tcl nakprim/kit/*.tcl)
 
-.PHONY: all cells layout netlists lef pex check test signoff sizing crossings fixtures pictures clean
+.PHONY: all cells layout netlists lef pex check test signoff sizing crossings mc fixtures pictures clean
 .DELETE_ON_ERROR:
 
 all: layout netlists lef pex check signoff
@@ -85,6 +85,17 @@ sizing:
 # temperature and supply, on the extracted netlists, a few minutes on WORKERS cores.
 crossings: cells netlists pex
 	$(TCLSH) doc/studies/crossings.tcl -workers $(WORKERS)
+
+# Mismatch study of the extracted op-amp, outside CI
+N ?= 500
+BENCH ?= offset
+CORNER ?= tt
+TEMP ?=
+VDD ?=
+
+mc:
+	$(TCLSH) doc/studies/mc.tcl -bench '$(BENCH)' -samples '$(N)' -workers '$(WORKERS)' -corner '$(CORNER)' \
+		$(if $(TEMP),-temp '$(TEMP)') $(if $(VDD),-vdd '$(VDD)')
 
 # The paper's comparison table, copied from the shared reference copy
 fixtures:

@@ -144,8 +144,10 @@ proc ::nakprim::crossings::read_run {path figures {optional {}} {none {}}} {
 }
 
 # Run folders of a bench under signoff's output, by point
-# signoff names a folder CORNER_temp_T_vdd_V, and a sample's folder ends in _sample_K.
-proc ::nakprim::crossings::folders {out bench} {
+# signoff names a folder CORNER_temp_T_vdd_V, or CORNER alone for a run at the
+# corner's own point, which only a bare study takes, and a sample's folder ends
+# in _sample_K. A bare folder's key is the corner alone.
+proc ::nakprim::crossings::folders {out bench {bare 0}} {
     set base [file join $out spec $bench]
     if {![file isdirectory $base]} {
         error "crossings: $base: no run folders"
@@ -153,11 +155,16 @@ proc ::nakprim::crossings::folders {out bench} {
     set result [dict create]
     foreach folder [lsort [glob -nocomplain -types d -directory $base *]] {
         set name [file tail $folder]
-        if {![regexp {^(.+)_temp_([-+\d.]+)_vdd_([\d.]+)(?:_sample_(\d+))?$} $name - corner celsius volts sample]} {
+        set sample 0
+        regexp {^(.+)_sample_(\d+)$} $name - name sample
+        if {[regexp {^(.+)_temp_([-+\d.]+)_vdd_([\d.]+)$} $name - corner celsius volts]} {
+            set key [point $corner $celsius $volts]
+        } elseif {$bare} {
+            set key [list $name]
+        } else {
             error "crossings: $folder: a run folder of no known point"
         }
-        set key [point $corner $celsius $volts]
-        dict set result $key [expr {$sample eq "" ? 0 : $sample}] $folder
+        dict set result $key [scan $sample %d] $folder
     }
     return $result
 }
@@ -215,13 +222,8 @@ proc ::nakprim::crossings::collect {study out} {
 proc ::nakprim::crossings::bounds {study} {
     variable studies
     set spec [dict get $studies $study]
-    set path [file join $::nakprim::sizing::root [dict get $spec limits]]
     set result [dict create]
-    dict for {name row} [::nakprim::spec::limit_rows [::nakprim::spec::read_limits $path]] {
-        lassign [split [dict get $row figure] .] bench figure
-        if {$bench ne $study} {
-            continue
-        }
+    foreach {name row figure} [bench_rows [dict get $spec limits] $study] {
         if {[dict exists $row statistic]} {
             append figure _[dict get $row statistic]
         }
@@ -241,6 +243,19 @@ proc ::nakprim::crossings::bounds {study} {
             if {[dict exists $target $sense]} {
                 dict lappend result $figure $sense [dict get $target $sense] target
             }
+        }
+    }
+    return $result
+}
+
+# Rows of a limits file on one bench, as a flat list of name, row and figure
+proc ::nakprim::crossings::bench_rows {limits bench} {
+    set path [file join $::nakprim::sizing::root $limits]
+    set result {}
+    dict for {name row} [::nakprim::spec::limit_rows [::nakprim::spec::read_limits $path]] {
+        lassign [split [dict get $row figure] .] row_bench figure
+        if {$row_bench eq $bench} {
+            lappend result $name $row $figure
         }
     }
     return $result
@@ -394,15 +409,18 @@ proc ::nakprim::crossings::simulate {study out workers} {
     if {[dict exists $spec samples]} {
         lappend command --samples [dict get $spec samples]
     }
-    file delete -force $out
+    run_sim "crossings: $study" $command $out
+}
 
-    # signoff sim exits 1 when a row misses, which the table shows, so a run counts
-    # as whole by its closing line, and each point's log is read again afterwards.
+# signoff sim exits 1 when a row misses, which the table shows, so a run counts
+# as whole by its closing line, and each point's log is read again afterwards.
+proc ::nakprim::crossings::run_sim {what command out} {
+    file delete -force $out
     catch {exec {*}$command 2>@1} output
     regsub {\n?child process exited abnormally$} $output {} output
     set last [lindex [split [string trim $output] \n] end]
     if {![string match "Not a sign-off.*" $last]} {
-        error "crossings: $study: signoff sim did not finish: $last"
+        error "$what: signoff sim did not finish: $last"
     }
     return [join $command]
 }
