@@ -273,6 +273,55 @@ misses and the reviewer's findings, with the run that covers each.
        runs took 2643 and 2815 s, so the budget is still not held reliably.
      - The 2-core CI wall time recorded in each closing note.
 
+   * - 14.1
+     - The falling slew misses the 40 V/ms stretch row at 21 of the 72 points, least
+       30.17 V/ms at tt_passive_high, 85 C, 0.9 V, and the rising slew at 2, least
+       39.75 V/ms at sf, -40 C, 0.81 V.
+     - minor
+     - The falling edge is set by the pair's current into the compensation
+       capacitors, which the gain of -1 cuts as the edge goes on, so it scales with
+       the first stage's bandwidth. The hand form agrees within 0.2 % at tt. More
+       tail current or less C_C would trade against the supply current and the phase
+       margin, and neither was tried. Both rows stay open with their best figures.
+     - ``nakprim:stretch:slew_rise`` and ``nakprim:stretch:slew_fall``, and the
+       README, section Slew.
+   * - 14.2
+     - The slew transient on the extracted netlist took over ten minutes a run, at
+       about 55 Newton iterations a time step.
+     - minor
+     - The slew bench sets a shunt of 1e18 ohm at every node, and a run takes about
+       8 s. On the schematic the shunt moved the slews by 0.03 % at most.
+     - The slew bench at every point in CI.
+   * - 14.3
+     - The slew bench adds 72 transient runs to CI, which was already over its
+       budget (row 13.8).
+     - minor
+     - The copy of the ``mirror_short_gain`` fault extracts capacitance alone, and an
+       ac run of it takes 4 s against 65 s at tt, 85 C, 0.99 V. The short takes the
+       loop gain to -89 dB either way, against -95 dB with the resistors. CI on two
+       cores at c24b2fc took 1157 s, with the faults at 500 s against 2431 s before.
+     - The 2-core CI wall time recorded in each closing note.
+   * - 14.4
+     - Under mismatch the CMRR falls far below its nominal figure. At tt, 27 C,
+       0.9 V, 24 of 40 samples are under 70 dB, least 58.1 dB, and at
+       ss_passive_low, -40 C, 0.81 V, 27 of 40, least 55.4 dB. PSRR, a stretch
+       row, is under 70 dB in 5 and 18 samples.
+     - serious
+     - Not mended. The specification's row is judged without mismatch and holds
+       with 94.1 dB at least. The estimate 2 g_m r_T / e with the loads' current
+       mismatch gives 70.6 dB against a mean of 71.0 dB at tt. A composite or
+       longer tail would raise r_T, at the cost of the common-mode window at 0.81 V.
+     - ``make mc BENCH=ac N=40 CORNER=tt``, and *The op-amp under mismatch*,
+       section Common-mode and supply rejection. This answers row 13.7.
+   * - 14.5
+     - Under mismatch at the least-margin point the phase margin's spread leans
+       towards low values (skewness -1.03), with a least of 63.45 degrees.
+     - minor
+     - No sample of 40 falls under 50 degrees. The same sample has the greatest
+       UGBW, so it loses margin by crossing higher.
+     - ``make mc BENCH=ac N=40 CORNER=ss_passive_low TEMP=-40 VDD=0.81``, and
+       *The op-amp under mismatch*, section Loop under mismatch.
+
 The reviewer found no second stable state, no start-up failure at any corner,
 temperature or supply with the supply ramped over 1 us to 1 ms, and a common-mode
 window at 0.81 V no narrower than before (30 mV at fs, -40 C). With 120 fF added

@@ -121,7 +121,7 @@ The offset samples differ between the two runs, since the extracted devices are 
 
 ### Slew
 
-The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V, with 10 pF on OUT. The input steps by 0.2 V in 10 ns, so OUT steps 0.2 V down from 0.55 V and back, each edge with 50 us to settle. A follower can't be used, since at 0.81 V its output can't rise far above 0.59 V and the input pair cuts off below about 0.51 V, while the inverting stage keeps both inputs near 0.55 V. The feedback network is an ideal source that holds INN at the mean of the input and OUT, which is what two equal resistors would do, but it neither loads OUT nor forms a pole with the 90 um2 of gate on INN. The deck prints the slew of each edge from 10 to 90 % of 0.2 V, taken from the level before the edge, and the time to settle within 2 mV of the level at the end of its window. An edge that stops short of 90 % fails its measure and voids the run. The transient has a fixed stop time of 102 us and a largest step of 50 ns. On the extracted netlist a run takes about 8 s of one core. Without a shunt of 1e18 ohm at every node it took over ten minutes, at about 55 Newton iterations a time step, and the shunt moves neither slew by 0.01 %.
+The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V, with 10 pF on OUT. The input steps by 0.2 V in 10 ns, so OUT steps 0.2 V down from 0.55 V and back, each edge with 50 us to settle. A follower can't be used, since at 0.81 V its output can't rise far above 0.59 V and the input pair cuts off below about 0.51 V, while the inverting stage keeps both inputs near 0.55 V. The feedback network is an ideal source that holds INN at the mean of the input and OUT, which is what two equal resistors would do, but it neither loads OUT nor forms a pole with the 90 um2 of gate on INN. The deck prints the slew of each edge from 10 to 90 % of 0.2 V, taken from the level before the edge, and the time to settle within 2 mV of the level at the end of its window. An edge that stops short of 90 % fails its measure and voids the run. The transient has a fixed stop time of 102 us and a largest step of 50 ns. On the extracted netlist a run takes about 8 s of one core. Without a shunt of 1e18 ohm at every node it took over ten minutes, at about 55 Newton iterations a time step. On the schematic, which runs in seconds either way, the shunt moved the falling slew by 0.03 % and the rising one by 0.01 %.
 
 The two edges are set by different currents. On the rising edge N1 falls until the driver M9 is off, and the output load M10 charges the 10 pF and both compensation capacitors, whose other plates sit at the low-impedance nodes XB and XM, with its fixed current. The edge is a straight line. On the falling edge the driver can sink far more than the 550 nA, so the first stage sets the rate, through the input pair's current into the compensation capacitors. In a gain of -1 the pair sees half the output's error, at most 0.1 V, and its current falls with tanh of that error over 2 n kT/q as the edge goes on, so the edge rounds off towards its end. Integrating dV/dt = (I_tail/C_C) tanh(e/(4 n kT/q)) from an error of 0.18 V to 0.02 V gives the 10 to 90 % time. The inputs below are those of the sizing report at tt, 27 C, 0.9 V, with n = 1.331 and the 214 fF of a MiM unit.
 
@@ -132,6 +132,19 @@ The two edges are set by different currents. On the rising edge N1 falls until t
 | fall, pair current as the error shrinks | 0.16 V / (C_C 4 n kT/q / I_T ln(sinh(0.18/k) / sinh(0.02/k))), k = 4 n kT/q | 40.7 V/ms | 40.74 V/ms |
 
 The rising edge matches the output stage's current within 4 %. The falling edge is half what the full tail current would give, since the pair never switches fully, and the hand form that follows the pair's current matches it within 0.2 %. The output stage's current sets no bound on the falling edge. The falling edge therefore scales with the first stage's bandwidth, I_T/(C_C 4 n kT/q). It misses the stretch row at 21 of the 72 points, at every process at 85 C, where kT/q is 19 % larger than at 27 C and the edge gives about 34.9 V/ms, and with high passives at 27 and 85 C, least 30.17 V/ms at 85 C. The rising edge misses it at ss and sf, -40 C, 0.81 V, by 0.25 V/ms at most. Its slope is not quite constant but dips while N1 is lowest, to 37.6 V/ms at sf, -40 C, 0.81 V against 41.5 V/ms at tt, which has not been analysed further. Settling to 2 mV takes 5.7 to 11.2 us on the falling edge and 6.1 to 10.6 us on the rising edge over the 72 points. `tests/slew_bench.test` runs the deck on behavioural op-amps whose edges, settling time and failures are worked out by hand.
+
+### Mismatch
+
+`make mc` runs a bench on the extracted op-amp under mismatch, N samples with seeds 1 to N, through `signoff sim`, and writes a report with the mean, sigma, 3-sigma, least and greatest sample, a normality check, a CSV of every sample and a histogram into `build/mc`. It is not part of CI. The offset bench runs at tt with CI's configuration, so its first 40 samples are those of the `offset_sigma` row, and `make mc BENCH=ac CORNER=... TEMP=... VDD=...` runs the ac bench at one point with the sampled rows of `doc/studies/mc_opamp.toml`. A sample that is missing or garbled fails the study, and so do an N under 2, a garbled N and a missing extracted netlist.
+
+| figure | samples | result |
+|---|---|---|
+| offset sigma at tt | 500 | 1.550 mV, 3-sigma 4.651 mV, normal by the Jarque-Bera test |
+| offset sigma at tt, samples 1 to 40 | 40 | 1.775 mV, equal to CI's figure |
+| least phase margin at ss_passive_low, -40 C, 0.81 V | 40 | 63.45 deg, mean 71.22, sigma 2.56 |
+| CMRR under 70 dB at tt | 40 | 24 samples, least 58.1 dB |
+
+Every sample holds the phase margin, UGBW, DC gain and supply current rows at both points run. The CMRR row, which the specification judges without mismatch, is missed by most samples. *The op-amp under mismatch* gives the runs, the full tables and the reasons, and its finding is row 14.4 of the design review.
 
 ### Crossings
 
@@ -152,7 +165,7 @@ The project needs Magic, netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib an
 
 The last line of `signoff run` gives the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `.ci/run` prints.
 
-Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every file in `build/mag`, `build/gds`, `build/netlist` and `build/lef`), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores), `make crossings` (the crossing study below, outside CI, about ten minutes on four cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
+Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every file in `build/mag`, `build/gds`, `build/netlist` and `build/lef`), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores), `make crossings` (the crossing study above, outside CI, about ten minutes on four cores), `make mc` (the mismatch study above, `N=500` samples of the offset by default, about two minutes on six cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
 
 ## Sign-off
 
