@@ -66,6 +66,54 @@ test slew-output-missing "an output that the op-amp never drives fails the run" 
     run_slew output_missing [slew_model 50n 50n 1e-3 "rfloat n1 VSS 1meg"]
 } -returnCodes error -match glob -result "*deck slew*"
 
+# Hand figures of the op-amp's edges at tt, 27 C, 0.9 V
+# The currents are the sizing report's simulated ones, C_C is 11 MiM units of 214 fF and
+# n is the nfet's slope factor there. The simulated edges are those of the extracted
+# op-amp in `signoff sim signoff/opamp.toml slew` at c24b2fc.
+set hand [dict create tail 203e-9 output 556e-9 compensation [expr {11*214e-15}] load 10e-12 slope 1.331 kelvin 300.15]
+set simulated {rise 43.287 fall 40.738}
+
+proc hand_rise {hand} {
+    dict with hand {}
+    expr {$output/($load + $compensation)*1e-3}
+}
+
+proc hand_fall_full_tail {hand} {
+    dict with hand {}
+    expr {$tail/$compensation*1e-3}
+}
+
+# The pair's current into C_C falls with tanh of half the output error over n kT/q, so the
+# time from an error of 0.18 V to 0.02 V is tau ln(sinh(0.18/k)/sinh(0.02/k)), k = 4 n kT/q.
+proc hand_fall_pair {hand} {
+    dict with hand {}
+    set k [expr {4*$slope*1.380649e-23*$kelvin/1.602176634e-19}]
+    set tau [expr {$compensation*$k/$tail}]
+    expr {0.16/($tau*log(sinh(0.18/$k)/sinh(0.02/$k)))*1e-3}
+}
+
+proc within {value reference share} {
+    expr {abs($value - $reference) <= $share*$reference}
+}
+
+test slew_hand-rise "the output stage's current into the load and C_C gives the rising edge within 20 %" -body {
+    within [hand_rise $hand] [dict get $simulated rise] 0.2
+} -result 1
+
+test slew_hand-fall-tail "the tail current into C_C gives the falling edge within 20 %" -body {
+    within [hand_fall_full_tail $hand] [dict get $simulated fall] 0.2
+} -result 1
+
+test slew_hand-fall-pair "the pair's shrinking current into C_C gives the falling edge within 20 %" -body {
+    within [hand_fall_pair $hand] [dict get $simulated fall] 0.2
+} -result 1
+
+# 556 nA into 12.354 pF is 45.01 V/ms, 203 nA into 2.354 pF is 86.24 V/ms, and with
+# k = 0.13770 V and tau = 1.5968 us the pair's form gives 40.67 V/ms.
+test slew_hand-figures "the hand figures are those worked out beside them" -body {
+    list [format %.2f [hand_rise $hand]] [format %.2f [hand_fall_full_tail $hand]] [format %.2f [hand_fall_pair $hand]]
+} -result {45.01 86.24 40.67}
+
 # Run logs as ngspice prints them, read back as the studies read them
 proc slew_log {rise} {
     set text "Circuit: slew bench\n"

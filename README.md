@@ -131,7 +131,7 @@ The two edges are set by different currents. On the rising edge N1 falls until t
 | fall, tail current at full switching | I_T / C_C, 203 nA into 2.354 pF | 86.2 V/ms | 40.74 V/ms |
 | fall, pair current as the error shrinks | 0.16 V / (C_C 4 n kT/q / I_T ln(sinh(0.18/k) / sinh(0.02/k))), k = 4 n kT/q | 40.7 V/ms | 40.74 V/ms |
 
-The rising edge matches the output stage's current within 4 %. The falling edge is half what the full tail current would give, since the pair never switches fully, and the hand form that follows the pair's current matches it within 0.2 %. The output stage's current sets no bound on the falling edge. The falling edge therefore scales with the first stage's bandwidth, I_T/(C_C 4 n kT/q). It misses the stretch row at 21 of the 72 points, at every process at 85 C, where kT/q is 19 % larger than at 27 C and the edge gives about 34.9 V/ms, and with high passives at 27 and 85 C, least 30.17 V/ms at 85 C. The rising edge misses it at ss and sf, -40 C, 0.81 V, by 0.25 V/ms at most. Its slope is not quite constant but dips while N1 is lowest, to 37.6 V/ms at sf, -40 C, 0.81 V against 41.5 V/ms at tt, which has not been analysed further. Settling to 2 mV takes 5.7 to 11.2 us on the falling edge and 6.1 to 10.6 us on the rising edge over the 72 points. `tests/slew_bench.test` runs the deck on behavioural op-amps whose edges, settling time and failures are worked out by hand.
+The rising edge matches the output stage's current within 4 %. The falling edge is half what the full tail current would give, since the pair never switches fully, and the hand form that follows the pair's current matches it within 0.2 %. The output stage's current sets no bound on the falling edge. The falling edge therefore scales with the first stage's bandwidth, I_T/(C_C 4 n kT/q). It misses the stretch row at 21 of the 72 points, at every process at 85 C, where kT/q is 19 % larger than at 27 C and the edge gives about 34.9 V/ms, and with high passives at 27 and 85 C, least 30.17 V/ms at 85 C. The rising edge misses it at ss and sf, -40 C, 0.81 V, by 0.25 V/ms at most. Its slope is not quite constant but dips while N1 is lowest, to 37.6 V/ms at sf, -40 C, 0.81 V against 41.5 V/ms at tt, which has not been analysed further. Settling to 2 mV takes 5.7 to 11.2 us on the falling edge and 6.1 to 10.6 us on the rising edge over the 72 points. `tests/slew_bench.test` runs the deck on behavioural op-amps whose edges, settling time and failures are worked out by hand, and holds the hand figures of the table against the extracted edges at tt within 20 %. The full-tail figure of the falling edge misses that, and the case is a listed miss.
 
 ### Mismatch
 
