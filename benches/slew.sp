@@ -16,9 +16,8 @@ binn inn 0 v = 0.5*(v(in) + v(out))
 * solver. The first plain Newton attempt of the operating point fails on the
 * extracted netlist, so noopiter goes straight to gmin stepping. Without rshunt,
 * ngspice took about 55 Newton iterations a time step on the extracted netlist and
-* steps of about 3 ns, over ten minutes a run. A shunt of 1e18 ohm at every node is
-* far above any impedance in the op-amp. On the schematic, which runs in seconds
-* either way, it moved the falling slew by 0.03 % and the rising one by 0.01 %.
+* steps of about 3 ns, and a run at tt took 59 minutes. A shunt of 1e18 ohm at every
+* node is far above any impedance in the op-amp, and it moved both slews by 0.06 %.
 .option klu noopiter rshunt=1e18
 
 .control

@@ -290,7 +290,8 @@ misses and the reviewer's findings, with the run that covers each.
        about 55 Newton iterations a time step.
      - minor
      - The slew bench sets a shunt of 1e18 ohm at every node, and a run takes about
-       8 s. On the schematic the shunt moved the slews by 0.03 % at most.
+       8 s. A run without it at tt, 27 C, 0.9 V took 59 minutes and gave slews
+       0.06 % lower.
      - The slew bench at every point in CI.
    * - 14.3
      - The slew bench adds 72 transient runs to CI, which was already over its
