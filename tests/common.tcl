@@ -20,6 +20,15 @@ proc read_file {path} {
     nakprim::read_text $path file
 }
 
+# A bench deck at 0.9 V with a behavioural op-amp after its title line
+# Fixed sources written as a sum, such as {0.55 + 0}, become plain numbers.
+proc model_deck {bench model} {
+    set text [string map {"{vdd}" 0.9} [read_file [file join $::root benches $bench.sp]]]
+    regsub -all {\{([-+0-9.eE]+) \+ 0\}} $text {\1} text
+    set lines [split $text \n]
+    join [concat [lrange $lines 0 0] [list $model] [lrange $lines 1 end]] \n
+}
+
 # A cell dict written to a file of its own
 proc cell_file {name cell} {
     write_file [file join $::scratch $name.tcl] "# test cell\n$cell\n"

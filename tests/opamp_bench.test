@@ -33,9 +33,7 @@ eoutput OUT VSS n5 VSS 1
 
 # A bench deck with the model in place of the kit, at 0.9 V
 proc run_bench {name bench gain offset {second_c 15.915n} {third_c 1.6e-15}} {
-    set text [string map {"{vdd}" 0.9 "{0.55 + 0}" 0.55} [read_file [file join $::root benches $bench.sp]]]
-    set lines [split $text \n]
-    set deck [join [concat [lrange $lines 0 0] [list [model $gain $offset $second_c $third_c]] [lrange $lines 1 end]] \n]
+    set deck [model_deck $bench [model $gain $offset $second_c $third_c]]
     dict get [nakprim::sizing::run_decks [file join $::scratch $name] [dict create $bench $deck] 1] $bench
 }
 

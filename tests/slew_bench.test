@@ -20,10 +20,7 @@ rleak n1 VSS 1e12
 
 # The slew deck with the model in place of the kit, at 0.9 V
 proc run_slew {name model} {
-    set text [string map {"{vdd}" 0.9 "{0.55 + 0}" 0.55 "{0.75 + 0}" 0.75} [read_file [file join $::root benches slew.sp]]]
-    set lines [split $text \n]
-    set deck [join [concat [lrange $lines 0 0] [list $model] [lrange $lines 1 end]] \n]
-    nakprim::sizing::run_decks [file join $::scratch $name] [dict create slew $deck] 1
+    nakprim::sizing::run_decks [file join $::scratch $name] [dict create slew [model_deck slew $model]] 1
     nakprim::crossings::read_run [file join $::scratch $name slew run.log] \
         {slew_rise_v_per_ms slew_fall_v_per_ms settle_rise_us settle_fall_us}
 }
