@@ -22,7 +22,7 @@ cells: $(NAMES:%=build/gds/%.gds)
 
 layout: cells $(BLOCKS:%=build/gds/%.gds)
 
-netlists: $(NAMES:%=build/netlist/%.spice)
+netlists: $(NAMES:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 
 lef: $(NAMES:%=build/lef/%.lef) $(BLOCKS:%=build/lef/%.lef)
 
@@ -56,17 +56,25 @@ build/lef/%.lef: build/mag/%.mag scripts/lef.tcl
 
 # signoff's R+C extraction, with the wiring inside VDD and VSS dropped. The
 # supplies carry a few uA, and their thousands of resistors made every ac run
-# several times slower without moving its figures by 1 %.
-build/pex/%.spice: build/mag/%.mag build/lef/%.lef scripts/join_supplies.tcl
+# several times slower without moving its figures by 1 %. The flat netlist stays
+# in build/extracted beside signoff's own, and build/pex gets it split into parts
+# under 50 KB with a top file that includes them.
+build/pex/%.spice: build/mag/%.mag build/lef/%.lef scripts/join_supplies.tcl scripts/split_netlist.tcl
 	@mkdir -p build/pex
-	@rm -f build/extracted/$*.spice $@
+	@rm -f build/extracted/$*.spice build/extracted/$*.joined.spice $@ build/pex/$*_devices_*.spice build/pex/$*_wiring_*.spice
 	signoff extract signoff/$(subst nakprim_,,$*).toml $* -D pex=
-	$(TCLSH) scripts/join_supplies.tcl build/extracted/$*.spice $@ VDD VSS
+	$(TCLSH) scripts/join_supplies.tcl build/extracted/$*.spice build/extracted/$*.joined.spice VDD VSS
+	$(TCLSH) scripts/split_netlist.tcl build/extracted/$*.joined.spice build/pex
 
 build/netlist/%.spice: cells/%.tcl $(PACKAGE) scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl build $<
 
-check: layout netlists lef
+# A block's symbol netlist holds its ports alone
+build/netlist/nakprim_opamp.spice: blocks/opamp/nakprim_opamp.spice scripts/symbol.tcl
+	@mkdir -p build/netlist
+	$(TCLSH) scripts/symbol.tcl $< nakprim_opamp $@
+
+check: layout netlists lef pex
 	$(TCLSH) scripts/check.tcl build
 
 test: netlists

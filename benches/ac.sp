@@ -39,6 +39,9 @@ let t_db = db(t)
 let t_phase = 180/pi*cph(t)
 meas ac dc_gain_db find t_db at=1
 
+* loop gain of the coarse sweep for the datasheet's Bode plot, in the run's folder
+wrdata loop_gain.txt t_db t_phase
+
 * The crossing and the gain margin are found again on one fine sweep that spans the
 * 0 dB crossing and the first -180 degree crossing of the coarse one, since each ac
 * analysis solves the operating point again. The fine sweep runs outside the if blocks

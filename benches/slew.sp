@@ -27,6 +27,9 @@ set num_threads=1
 * 2040 steps whatever the corner.
 tran 50n 102u 0 50n
 
+* both edges for the datasheet's plot, in the run's folder
+wrdata slew_step.txt v(in) v(out)
+
 * levels before each edge and at the end of its window
 meas tran high find v(out) at=1.9u
 meas tran low find v(out) at=51.9u

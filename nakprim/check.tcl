@@ -518,3 +518,24 @@ proc ::nakprim::check_size {path} {
     }
     return ""
 }
+
+# Every file that an extracted view includes, found beside it
+proc ::nakprim::check_includes {path} {
+    if {![file exists $path]} {
+        return [list "[file tail $path]: no such file"]
+    }
+    set findings {}
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line - included]} {
+            if {![file exists [file join [file dirname $path] $included]]} {
+                lappend findings "[file tail $path]: includes $included, which is missing"
+            }
+        } elseif {[regexp -nocase {^\s*\.include\M} $line]} {
+            lappend findings "[file tail $path]: unparsed line '$line'"
+        }
+    }
+    return $findings
+}

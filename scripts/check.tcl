@@ -34,9 +34,23 @@ foreach path $layouts {
     }
 }
 
+# Extracted views, each top with the parts that it includes
+set tops [lsort [glob -nocomplain [file join $build pex nakprim_*.spice]]]
+set tops [lsearch -all -inline -regexp -not $tops {_(devices|wiring)_[^/]*$}]
+if {![llength $tops]} {
+    puts "check: no extracted view in $build/pex"
+    incr failures
+}
+foreach path $tops {
+    foreach finding [nakprim::check_includes $path] {
+        puts "check: $finding"
+        incr failures
+    }
+}
+
 # Built file sizes
 set files {}
-foreach folder {mag gds netlist lef} {
+foreach folder {mag gds netlist lef pex} {
     lappend files {*}[glob -nocomplain -type f [file join $build $folder *]]
 }
 foreach path [lsort $files] {
