@@ -74,7 +74,7 @@ build/netlist/nakprim_opamp.spice: blocks/opamp/nakprim_opamp.spice scripts/symb
 	@mkdir -p build/netlist
 	$(TCLSH) scripts/symbol.tcl $< nakprim_opamp $@
 
-check: layout netlists lef pex
+check: layout netlists lef
 	$(TCLSH) scripts/check.tcl build
 
 test: netlists

@@ -128,7 +128,7 @@ proc split_netlist {text limit source} {
     # Header, .subckt line, ports and .ends of a part take under 15 KB of the limit,
     # even for the part with most ports, so the elements get the rest.
     set budget [expr {$limit - 15000}]
-    if {$budget < 1000} {
+    if {$budget <= 0} {
         error "split_netlist: a limit of $limit bytes leaves no room for elements"
     }
 

@@ -178,6 +178,27 @@ test size-missing "a missing built file fails" -body {
     nakprim::check_size [file join $scratch none.gds]
 } -match glob -result "*no such file*"
 
+test includes-present "an extracted view whose parts are all beside it passes" -body {
+    set folder [file join $scratch pex_whole]
+    file mkdir $folder
+    write_file [file join $folder part.spice] ".subckt part A\n.ends part\n"
+    nakprim::check_includes [write_file [file join $folder top.spice] ".include part.spice\n.subckt top A\nx1 A part\n.ends top\n"]
+} -result {}
+
+test includes-missing "an extracted view that includes a missing part fails" -body {
+    set folder [file join $scratch pex_missing]
+    file mkdir $folder
+    nakprim::check_includes [write_file [file join $folder top.spice] ".include part.spice\n.subckt top A\n.ends top\n"]
+} -result {{top.spice: includes part.spice, which is missing}}
+
+test includes-garbled "an .include line that can't be read fails" -body {
+    nakprim::check_includes [write_file [file join $scratch garbled_top.spice] ".include\n"]
+} -result {{garbled_top.spice: unparsed line '.include'}}
+
+test includes-no-file "a missing extracted view fails" -body {
+    nakprim::check_includes [file join $scratch none_top.spice]
+} -result {{none_top.spice: no such file}}
+
 # Command line, as make check runs it
 test script-fails "the check script exits non-zero on an open ring" -body {
     set build [file join $scratch build_open]
@@ -193,6 +214,39 @@ test script-empty "the check script fails on a build with no layout" -body {
     file mkdir [file join $build mag]
     catch {exec [info nameofexecutable] [file join $root scripts check.tcl] $build}
 } -result 1
+
+# A build with one closed ring, and an extracted view as given
+proc pex_build {name files} {
+    set build [file join $::scratch $name]
+    file mkdir [file join $build mag] [file join $build pex]
+    ring_layout $name [ring_sides]
+    file rename [file join $::scratch $name.mag] [file join $build mag $name.mag]
+    dict for {file text} $files {
+        write_file [file join $build pex $file] $text
+    }
+    list [catch {exec [info nameofexecutable] [file join $::root scripts check.tcl] $build} output] $output
+}
+
+test script-pex-passes "the check script passes a closed ring and a whole extracted view" -body {
+    lindex [pex_build build_pex_whole [dict create nakprim_cell.spice ".include nakprim_cell_devices_1.spice\n" \
+        nakprim_cell_devices_1.spice "* part\n"]] 0
+} -result 0
+
+test script-pex-missing "the check script fails on a build with no extracted view" -body {
+    lassign [pex_build build_pex_none {}] status output
+    list $status [string match "*no extracted view*" $output]
+} -result {1 1}
+
+test script-pex-part-missing "the check script fails on an extracted view with a part missing" -body {
+    lassign [pex_build build_pex_part [dict create nakprim_cell.spice ".include nakprim_cell_wiring_a.spice\n"]] status output
+    list $status [string match "*includes nakprim_cell_wiring_a.spice, which is missing*" $output]
+} -result {1 1}
+
+test script-pex-size "the check script fails on an extracted part over 50 KB" -body {
+    lassign [pex_build build_pex_big [dict create nakprim_cell.spice ".include nakprim_cell_wiring_a.spice\n" \
+        nakprim_cell_wiring_a.spice [string repeat x 51201]]] status output
+    list $status [string match "*nakprim_cell_wiring_a.spice: 51201 bytes, over the 50 KB limit*" $output]
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests
