@@ -74,6 +74,9 @@ build/netlist/nakprim_opamp.spice: blocks/opamp/nakprim_opamp.spice scripts/symb
 	@mkdir -p build/netlist
 	$(TCLSH) scripts/symbol.tcl $< nakprim_opamp $@
 
+# make check reads build/pex but does not build it, so run make pex first. The
+# primitives' fault ring_segment_deleted runs make check in a copy, where an
+# extraction of the faulted layout would only add time.
 check: layout netlists lef
 	$(TCLSH) scripts/check.tcl build
 
