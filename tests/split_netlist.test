@@ -160,4 +160,5 @@ test split-same-circuit "ngspice finds the same OUT in the flat netlist and in t
     list [expr {$flat > 0.01 && $flat < 0.89}] [expr {abs($flat - $split) < 1e-9}]
 } -result {1 1}
 
+file delete -force $scratch
 cleanupTests

@@ -32,4 +32,5 @@ test symbol-missing-file "a missing schematic fails with its name" -body {
     exec [info nameofexecutable] [file join $root scripts symbol.tcl] [file join $scratch none.spice] cell [file join $scratch out.spice]
 } -returnCodes error -match glob -result "*none.spice: no such schematic"
 
+file delete -force $scratch
 cleanupTests
