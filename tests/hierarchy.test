@@ -235,10 +235,11 @@ test read-cached-error "a layout that can't be read fails again from the cache" 
 # Command line, as make check runs it
 test script-top "the check script names the subcells of a top cell" -body {
     set build [folder build_top]
-    file mkdir [file join $build mag]
+    file mkdir [file join $build mag] [file join $build pex]
     foreach name {two_rings ring_ptap ring_ntap} {
         file copy [file join $cases $name.mag] [file join $build mag $name.mag]
     }
+    write_file [file join $build pex nakprim_two_rings.spice] "* extracted view\n"
     set output [exec [info nameofexecutable] [file join $root scripts check.tcl] $build]
     lsearch -inline -all [split $output \n] "check: two_rings:*"
 } -result {{check: two_rings: 2 subcells checked and passed, 0 closed rings and 0 rows of its own}}

@@ -84,14 +84,29 @@ Below each row runs a channel with one metal2 track for each net that passes. A 
 
 The ports VDD, VSS, INP, INN, OUT and IBIAS are labelled on metal in the top cell. INP, INN and IBIAS leave at the block's left edge, OUT at its right edge, and VDD and VSS are labelled on a supply strap.
 
-Every built layout, LEF and symbol netlist stays under 50 KB, but the specification's limit is not yet met for the extracted netlists. The op-amp's extracted netlist, `build/pex/nakprim_opamp.spice`, is one flat file of about 200 KB, and `make check` looks only at `build/mag`, `build/gds`, `build/netlist` and `build/lef`, so it does not see that file. The op-amp has no symbol netlist in `build/netlist` yet. Both stay open in `signoff/pending`. `build/mag/nakprim_opamp.mag` refers to its subcells in the same folder, and `build/gds/nakprim_opamp.gds` holds the top cell alone with references to its subcells, written by `scripts/gds_top.py` from Magic's full stream. To read the whole hierarchy into Magic, start Magic in `build/mag` and load `nakprim_opamp`, which reads its subcells from there. To merge the GDS files into one stream for a chip, read them all into one KLayout layout, which joins cells by name, and write it out.
+`build/mag/nakprim_opamp.mag` refers to its subcells in the same folder, and `build/gds/nakprim_opamp.gds` holds the top cell alone with references to its subcells, written by `scripts/gds_top.py` from Magic's full stream. To read the whole hierarchy into Magic, start Magic in `build/mag` and load `nakprim_opamp`, which reads its subcells from there. To merge the GDS files into one stream for a chip, read them all into one KLayout layout, which joins cells by name, and write it out.
 
 ```
 cd build/mag && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc nakprim_opamp
 $PYTHON_EXE -c "import glob, klayout.db as db; layout = db.Layout(); [layout.read(path) for path in sorted(glob.glob('build/gds/*.gds'))]; layout.write('nakprim_opamp_chip.gds')"
 ```
 
-`make lef` writes the op-amp's LEF with its six pins and the rest covered by obstructions. `make pex` extracts the op-amp through `signoff extract` and drops the wiring within VDD and VSS (see Sign-off below). `tests/route.test` covers the routing part, and `tests/opamp_layout.test` checks the assembly against the netlist: every device of the netlist has a placed cell, every net that leaves a cell has a wire to every cell it touches, and every ring is joined to the others of its net.
+`make lef` writes the op-amp's LEF with its six pins and the rest covered by obstructions. `make pex` extracts the op-amp through `signoff extract`, drops the wiring within VDD and VSS (see Sign-off below) and splits the netlist into files under 50 KB (see Views). `tests/route.test` covers the routing part, and `tests/opamp_layout.test` checks the assembly against the netlist: every device of the netlist has a placed cell, every net that leaves a cell has a wire to every cell it touches, and every ring is joined to the others of its net.
+
+### Views
+
+| view | file | made by |
+|---|---|---|
+| layout | `build/mag/nakprim_opamp.mag`, `build/gds/nakprim_opamp.gds` | `make layout` |
+| abstract | `build/lef/nakprim_opamp.lef` | `make lef` |
+| symbol netlist | `build/netlist/nakprim_opamp.spice` | `make netlists` |
+| extracted netlist | `build/pex/nakprim_opamp.spice` and the parts it includes | `make pex` |
+
+Every built file stays under 50 KB, and `make check` fails on one that does not. The symbol netlist holds the op-amp's ports in order and no devices, for a netlist that uses the op-amp as a black box, such as the LVS netlist of a chip. `scripts/symbol.tcl` writes it from the `.subckt` line of the schematic. To simulate the op-amp, include the schematic or the extracted view.
+
+The extracted op-amp is about 200 KB as one flat netlist, so `make pex` splits it with `scripts/split_netlist.tcl`. The devices go into parts of their own in the order of the flat netlist, and the resistors and capacitors of each net into a part named after the net, such as `nakprim_opamp_wiring_out`. A capacitor goes with the net of its first node. The pieces of a net are renamed from signoff's `NET__ROOTtK` to `NET__tK`, which is unique within the net and keeps the parts small. The top file `build/pex/nakprim_opamp.spice` includes the parts that lie beside it and instances the device parts first. A flattened deck therefore meets the devices in the flat order, and each mismatch sample draws the same values as on the flat netlist. ngspice reads an include relative to the file that holds it, and signoff reads the split view as it reads a flat one. The flat netlist is left in `build/extracted/nakprim_opamp.joined.spice`, beside signoff's own extraction, as the input of the split and not as a view. `make check` fails on a part that a top file includes but that is missing, and on a `build/pex` without any extracted view.
+
+*The split extracted view against the flat one* runs the ac and slew benches on both views at tt and ss_passive_low, each at three temperatures and three supplies, and the offset bench over CI's 40 samples. Every row agrees within 3e-6 of its value, the phase margin and DC gain exactly, and the offset sigma is 1.7747 mV on both.
 
 ### Sizing
 
@@ -165,7 +180,7 @@ The project needs Magic, netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib an
 
 The last line of `signoff run` gives the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `.ci/run` prints.
 
-Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above and the 50 KB limit on every file in `build/mag`, `build/gds`, `build/netlist` and `build/lef`), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores), `make crossings` (the crossing study above, outside CI, about ten minutes on four cores), `make mc` (the mismatch study above, `N=500` samples of the offset by default, about two minutes on six cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
+Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above, the parts of the extracted view, and the 50 KB limit on every file in `build/mag`, `build/gds`, `build/netlist`, `build/lef` and `build/pex`, after `make pex`), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores), `make crossings` (the crossing study above, outside CI, about ten minutes on four cores), `make mc` (the mismatch study above, `N=500` samples of the offset by default, about two minutes on six cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
 
 ## Sign-off
 
@@ -194,7 +209,7 @@ The bare ring samples can't pass signoff's LVS, which refuses a cell with no dev
 
 ### Op-amp
 
-`signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl`. The supplies' 4,900 or so such elements made each ac run about five times slower, which would have taken CI past its hour. `doc/studies/supply_wiring.tcl` runs the ac bench on both netlists at ss, -40 C and 0.81 V and writes *The ac bench with and without the supplies' wiring*, where every figure agrees within 0.3 %. The study needs a built extraction and is not part of `make test`. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
+`signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl` and the rest split into files under 50 KB by `scripts/split_netlist.tcl` (see Views). The supplies' 4,900 or so such elements made each ac run about five times slower, which would have taken CI past its hour. `doc/studies/supply_wiring.tcl` runs the ac bench on both netlists at ss, -40 C and 0.81 V and writes *The ac bench with and without the supplies' wiring*, where every figure agrees within 0.3 %. The study needs a built extraction and is not part of `make test`. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
 
 Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units of CC1 and CC2 to a tenth of their area and must fail the phase margin. `mirror_short_lvs` and `mirror_short_gain` take the mirror's output pin N1 onto the route of MD and must fail LVS and the DC gain. signoff simulates a project's own extraction only when it matches the schematic, which a short never does, so the build of `mirror_short_gain` drops the extracted path from the configuration in the fault's copy, and its row runs on signoff's own extraction. That copy also sets the parasitics to capacitance alone. With the resistors of the supply wiring, an ac run of the faulted layout took 65 s at tt, 85 C and 0.99 V against 4 s without them, and the fault took CI past 45 minutes by itself. The short takes the loop gain at 1 Hz to -95 dB with the resistors and -89 dB without, far under the row's 80 dB either way. `input_upper_as_lower` makes the input pair's upper devices equal to the lower ones and is meant to fail the DC gain, but it does not (see Results after extraction). `tests/faults.test` checks that every patch still applies to the tree without fuzz.
 
