@@ -322,6 +322,33 @@ misses and the reviewer's findings, with the run that covers each.
        UGBW, so it loses margin by crossing higher.
      - ``make mc BENCH=ac N=40 CORNER=ss_passive_low TEMP=-40 VDD=0.81``, and
        *The op-amp under mismatch*, section Loop under mismatch.
+   * - 15.1
+     - The extracted op-amp was one flat netlist of about 200 KB, over the
+       specification's 50 KB a file, and ``make check`` did not look at
+       ``build/pex``.
+     - serious
+     - ``make pex`` splits the netlist into a part for the devices and a part for
+       each net's wiring, with a top file that includes them. The largest file is
+       37 KB. ``make check`` covers ``build/pex`` and fails on a missing part.
+     - ``make check`` in CI, and *The split extracted view against the flat one*,
+       where every row agrees within 3e-6 at tt and ss_passive_low at nine points
+       each.
+   * - 15.2
+     - The mismatch draws follow the order in which a flattened deck meets the
+       devices. With the devices of the flat netlist reversed, sample 1 of the
+       offset bench went from -0.097 to 0.957 mV, so a split that grouped the
+       devices by cell would have changed the offset row's samples.
+     - minor
+     - The device parts keep the flat order and are instanced before the wiring.
+       The offset sigma over CI's 40 samples is 1.77472 mV on both views.
+     - ``tests/split_netlist.test`` and the study above.
+   * - 15.3
+     - The range bench's DC sweeps on the extracted netlist needed gmin stepping at
+       every point, and one run at tt took 144 s.
+     - minor
+     - The bench sets a shunt of 1e18 ohm at every node, as the slew bench does,
+       and a run takes about 3 s.
+     - The range bench's runs in ``make datasheet``.
 
 The reviewer found no second stable state, no start-up failure at any corner,
 temperature or supply with the supply ramped over 1 us to 1 ms, and a common-mode
