@@ -13,7 +13,7 @@ OPAMP_PARTS := $(filter opamp_%,$(NAMES))
 BLOCKS := nakprim_opamp
 PACKAGE := $(wildcard nakprim/*.tcl nakprim/kit/*.tcl)
 
-.PHONY: all cells layout netlists lef pex check test signoff sizing crossings mc fixtures pictures clean
+.PHONY: all cells layout netlists lef pex check test signoff sizing crossings mc va macromodel fixtures pictures clean
 .DELETE_ON_ERROR:
 
 all: layout netlists lef pex check signoff
@@ -104,6 +104,21 @@ VDD ?=
 mc:
 	$(TCLSH) doc/studies/mc.tcl -bench '$(BENCH)' -samples '$(N)' -workers '$(WORKERS)' -corner '$(CORNER)' \
 		$(if $(TEMP),-temp '$(TEMP)') $(if $(VDD),-vdd '$(VDD)')
+
+# The op-amp's macromodel, compiled for ngspice's OSDI
+# The rule fails when openvaf fails and also when it leaves no model.
+va: build/osdi/nakprim_opamp.osdi
+
+build/osdi/nakprim_opamp.osdi: veriloga/nakprim_opamp.va veriloga/nakprim_opamp_params.va
+	@mkdir -p build/osdi
+	@rm -f $@
+	openvaf veriloga/nakprim_opamp.va -o $@
+	@test -s $@ || { echo "openvaf left no model: $@"; exit 1; }
+
+# The macromodel's parameters, fitted to the extracted op-amp at tt, 27 C, 0.9 V,
+# outside CI. The range bench alone takes about two minutes.
+macromodel: pex
+	$(TCLSH) blocks/opamp/macromodel.tcl -workers $(WORKERS)
 
 # The paper's comparison table, copied from the shared reference copy
 fixtures:
