@@ -97,14 +97,17 @@ proc ::nakprim::macromodel::read_log {path names} {
     return $found
 }
 
-# Figures of each bench at the point
-proc ::nakprim::macromodel::read_figures {out} {
+# Figures of each bench at the point, or of some benches
+proc ::nakprim::macromodel::read_figures {out {only {}}} {
     variable benches
     variable point
     variable held_to_supply
     set key [::nakprim::crossings::point {*}$point]
     set result [dict create]
     dict for {bench names} $benches {
+        if {[llength $only] && $bench ni $only} {
+            continue
+        }
         if {[catch {::nakprim::crossings::folders $out $bench} found]} {
             error "macromodel: $found"
         }
@@ -460,8 +463,7 @@ proc ::nakprim::macromodel::main {args} {
     if {[llength $args] % 2} {
         usage
     }
-    set options [dict create -workers 2 -from "" -params [file join $root veriloga nakprim_opamp_params.va] \
-        -build [file join $root build macromodel]]
+    set options [dict create -workers 2 -from "" -params veriloga/nakprim_opamp_params.va -build build/macromodel]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             usage
