@@ -24,9 +24,13 @@ namespace eval ::nakprim::macromodel {
     variable held_to_supply "cm_high: the gain holds at 80 dB up to the supply"
     variable beyond_supply 0.1
 
-    # The crossing of the fine sweep weighs ten points of the coarse one. With equal
-    # weights the fit put the crossing 8 % under the extracted one.
+    # The crossing of the fine sweep has ten times the weight of a point of the coarse
+    # sweep in each residual, so it counts as a hundred points. With equal weights the
+    # fit put the crossing 8 % under the extracted one.
     variable crossing_weight 10
+
+    # The model's edges must come within this share of the extracted ones
+    variable edge_share 0.01
 
     # Fit and search
     variable fit_steps 200
@@ -427,6 +431,16 @@ proc ::nakprim::macromodel::parameter_text {parameters figures run} {
     return $text
 }
 
+proc ::nakprim::macromodel::check_edges {check figures} {
+    variable edge_share
+    dict for {name value} $check {
+        set reference [dict get $figures $name]
+        if {abs($value - $reference) > $edge_share*$reference} {
+            error "macromodel: the fitted model's $name is $value against the extracted $reference"
+        }
+    }
+}
+
 # Parameters from the figures
 proc ::nakprim::macromodel::parameters {figures folder} {
     variable beyond_supply
@@ -447,12 +461,13 @@ proc ::nakprim::macromodel::parameters {figures folder} {
         swing_low [dict get $figures swing_low_v] \
         swing_headroom [expr {$supply - [dict get $figures swing_high_v]}]]
 
-    # The rising edge is the source current into the load, as long as the pair outruns
-    # it, which the check run below confirms.
+    # The rising edge is the source current into the load as long as the pair outruns
+    # it, which the check run confirms.
     set osdi [compile [file join $folder model] [parameter_text $parameters $figures "search"]]
     dict set parameters pair_slew [search_pair_slew [file join $folder search] $osdi [dict get $figures slew_fall_v_per_ms]]
     set osdi [compile [file join $folder model] [parameter_text $parameters $figures "check"]]
     set check [run_model [file join $folder check] slew $osdi "" {slew_rise_v_per_ms slew_fall_v_per_ms}]
+    check_edges $check $figures
     dict create parameters $parameters loop $loop check $check
 }
 
