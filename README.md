@@ -146,6 +146,66 @@ The rising edge matches the output stage's current within 4 %. The falling edge 
 
 Every sample holds the phase margin, UGBW, DC gain and supply current rows at both points run. The CMRR row, which the specification judges without mismatch, is missed by most samples. *The op-amp under mismatch* gives the runs, the full tables and the reasons, and its finding is row 14.4 of the design review.
 
+### Macromodel
+
+`veriloga/nakprim_opamp.va` is a behavioural model of the op-amp in Verilog-A for system simulation, with the ports of the schematic in their order. Its parameters are fitted to the extracted op-amp at tt, 27 C and 0.9 V and are written to `veriloga/nakprim_opamp_params.va`, which the model includes, so that the compiled model carries the fitted values as its defaults.
+
+| part | how the model holds it |
+|---|---|
+| loop | the DC gain over the dominant pole and the non-dominant pair 1 + s/w2 + s^2/(w2 wz), where w2 is the pole at OUT and wz the frequency of eq. 9, as the hand figure of the phase margin forms them |
+| falling edge | the input pair's current into the compensation, a tanh of the input voltage that saturates at the pair's full slew |
+| rising edge | the output sources at most a fixed current and sinks without a limit |
+| input offset | the instance parameter `offset`, zero by default |
+| common-mode range and output swing | smooth limits whose DC gain falls to 80 dB at the edges that the range bench gives |
+| IBIAS | an exponential diode that sinks 100 nA at 0.380 V, 39.5 mV for each factor of e |
+| supply current | the extracted current less the bias, drawn from VDD in proportion to the current that IBIAS sinks |
+
+`make macromodel` runs the ac, slew and range benches and the deck `blocks/opamp/macromodel_bias.sp`, which prints the voltage at IBIAS and its slope, on the extracted op-amp at tt, 27 C, 0.9 V through `signoff sim` with `blocks/opamp/macromodel.toml`. It fits the model and writes the parameter file with the extracted figures that the model is held against and the run that made them. It takes about two and a half minutes, most of it the range bench, and is not part of CI. A figure that is missing or garbled in a run log fails it with the figure's name.
+
+The gain, both poles and the zero come from the ac bench's loop gain, by least squares on its magnitude and phase from 1 Hz to the first point past -180 degrees. The crossing of the fine sweep counts as a hundred of those points, since an even fit put the crossing 8 % low. A real second pole and a left-half-plane zero can't follow this loop. Near the crossing its gain stands above the one-pole line while its phase lags, which only a peaked pair gives, and fits of a real pole and a zero that held the crossing and the phase margin pushed the zero to infinity. The source current is the rising edge times the bench's 10 pF. The pair's full slew is searched on the model in the slew bench, since the model's peaking speeds its falling edge beyond any closed form, and the script fails if the fitted model's edges are more than 1 % off the extracted ones.
+
+`make va` compiles the model with OpenVAF into `build/osdi/nakprim_opamp.osdi`. In ngspice the model is loaded with `pre_osdi build/osdi/nakprim_opamp.osdi` in the .control section, or with the line `osdi build/osdi/nakprim_opamp.osdi` in a .spiceinit, and `veriloga/nakprim_opamp.spice` gives the subcircuit `nakprim_opamp` that holds it, so that a bench's instance stays as it is.
+
+```
+.include veriloga/nakprim_opamp.spice
+xdut vdd 0 inp inn out ibias nakprim_opamp offset=1m
+```
+
+The table compares the model with the extracted op-amp at tt, 27 C, 0.9 V. The extracted figures come from `make macromodel` at 4789b80. The model's come from the ac, slew and range benches on the compiled model at 0.9 V, built as in `tests/macromodel.test`, which holds the first six figures within the tolerances given.
+
+| figure | extracted | model | held within |
+|---|---|---|---|
+| DC gain at 1 Hz | 103.87 dB | 104.16 dB | 1 dB |
+| UGBW | 228.2 kHz | 218.7 kHz | 10 % |
+| phase margin | 83.85 deg | 82.60 deg | 5 deg |
+| supply current | 1.3097 uA | 1.3097 uA | 2 % |
+| rising slew | 43.29 V/ms | 43.29 V/ms | 15 % |
+| falling slew | 40.74 V/ms | 40.74 V/ms | 15 % |
+| gain margin | 6.32 dB | 4.50 dB | not held |
+| settling to 2 mV, rising and falling | 9.41 and 8.26 us | 7.01 and 7.86 us | not held |
+| common-mode range | 0.200 V to the supply | 0.200 V to the supply | not held |
+| output swing | 0.084 to 0.815 V | 0.086 to 0.812 V | not held |
+
+The test also runs the script on fixture logs of that run, where a missing or garbled figure must fail and the parameters must be those committed, and holds each parameter within a factor of 1.4 of a hand figure, which a factor of 2 breaks.
+
+| parameter | fitted | hand form | hand |
+|---|---|---|---|
+| `gain` | 108.5 dB | the schematic's gain at 10 mHz in the sizing report, a second simulation | 108.9 dB |
+| `pole1` | 0.770 Hz | g_m1/(2 pi C_C) over the fitted gain, g_m1 = I_T/(2 n kT/q) | 0.732 Hz |
+| `pole2` | 1.84 MHz | g_m9 C_C/(C_N1 C_L), the pole at OUT | 2.48 MHz |
+| `zero` | 343 kHz | g_mc/(C_C2 + C_XM), eq. 9 | 416 kHz |
+| `pair_slew` | 65.0 V/ms | I_T/C_C | 84.4 V/ms |
+| `source_current` | 433 nA | I_10 C_L/(C_L + C_C) | 448 nA |
+| `bias_voltage` | 0.3799 V | the schematic in the same deck, a second simulation | 0.3799 V |
+| `bias_slope` | 39.5 mV | n kT/q | 34.4 mV |
+| `supply_current` | 1.310 uA | the sum of the branches | 1.28 uA |
+| `common_mode_low` | 0.200 V | the schematic in the range bench, a second simulation | 0.198 V |
+| `swing_low`, `swing_headroom` | 84.4 and 85.5 mV | kT/q ln(I_10/(kT/q (A/10^4 - 1) g_out)), the driver or load as one subthreshold device of 556 nA, with A the schematic's gain and g_out that of the driver and load composites | 67.2 mV |
+
+The small-signal figures are those of the hand figure of the phase margin, run at tt on the extracted netlist, and the currents and n are the sizing report's. The extracted gain holds up to the supply, so the model puts its upper common-mode edge 0.1 V above VDD.
+
+The model is fitted at one point. Its loop and edges don't follow process, temperature, supply or bias current, and only the edges of its ranges move with VDD. Its output is a source of 100 ohm behind the fitted pair, so its poles don't follow the load, and its rising edge scales with 1/C_L where the op-amp's scales with 1/(C_L + C_C). It has no noise, no mismatch beyond the offset, no input capacitance or current, and no finite CMRR or PSRR (218 and 114 dB against the extracted 103 and 101 dB). Beyond the crossing the extracted loop falls faster than the pair, so the model's gain margin is lower. On the rising edge the extracted op-amp overshoots by 38 mV and the model by 10 mV, so the model settles sooner.
+
 ### Crossings
 
 `make crossings` runs the ac bench at the 40 crossings of process, passives, temperature and supply that the locked corners leave out, and the primitive samples' benches at 20, on the extracted netlists, and writes *Crossing runs after extraction* with the run that made it. It is not part of CI. Every binding row holds at every crossing, and the least phase margin is at `ss_passive_low`, -40 C, 0.81 V, which CI therefore keeps. *The crossing runs* gives the findings, and `doc/studies/phase_margin_hand.tcl` works out the phase margin by hand at that point.
