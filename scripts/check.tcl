@@ -50,7 +50,7 @@ foreach path $tops {
 
 # Built file sizes
 set files {}
-foreach folder {mag gds netlist lef pex} {
+foreach folder {mag gds netlist lef pex osdi datasheet} {
     lappend files {*}[glob -nocomplain -type f [file join $build $folder *]]
 }
 foreach path [lsort $files] {

@@ -107,6 +107,13 @@ proc chunks {lines budget} {
     return $groups
 }
 
+# Nodes of an element line that read_flat has passed
+proc line_nodes {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set count [expr {[string match {[Xx]*} $line] ? [lsearch -regexp $words {^sky130_fd_pr__}] : 3}]
+    lrange $words 1 $count-1
+}
+
 # Ports written five to a continuation line
 proc port_lines {ports} {
     set lines {}
@@ -167,9 +174,7 @@ proc split_netlist {text limit source} {
     foreach part $parts {
         lassign $part part_name lines
         foreach line $lines {
-            set words [regexp -all -inline {\S+} $line]
-            set count [expr {[string match {[Xx]*} $line] ? [lsearch -regexp $words {^sky130_fd_pr__}] : 3}]
-            foreach node [lrange $words 1 $count-1] {
+            foreach node [line_nodes $line] {
                 dict set users $node $part_name 1
             }
         }
@@ -182,9 +187,7 @@ proc split_netlist {text limit source} {
         set part_ports {}
         set seen [dict create]
         foreach line $lines {
-            set words [regexp -all -inline {\S+} $line]
-            set count [expr {[string match {[Xx]*} $line] ? [lsearch -regexp $words {^sky130_fd_pr__}] : 3}]
-            foreach node [lrange $words 1 $count-1] {
+            foreach node [line_nodes $line] {
                 if {![dict exists $seen $node] && [dict size [dict get $users $node]] > 1} {
                     dict set seen $node 1
                     lappend part_ports $node
