@@ -242,6 +242,14 @@ test script-pex-part-missing "the check script fails on an extracted view with a
     list $status [string match "*includes nakprim_cell_wiring_a.spice, which is missing*" $output]
 } -result {1 1}
 
+test script-datasheet-size "the check script fails on a datasheet picture over 50 KB" -body {
+    set build [file join $scratch build_pex_datasheet]
+    file mkdir [file join $build datasheet]
+    write_file [file join $build datasheet bode.png] [string repeat x 51201]
+    lassign [pex_build build_pex_datasheet [dict create nakprim_cell.spice "* view\n"]] status output
+    list $status [string match "*bode.png: 51201 bytes, over the 50 KB limit*" $output]
+} -result {1 1}
+
 test script-pex-size "the check script fails on an extracted part over 50 KB" -body {
     lassign [pex_build build_pex_big [dict create nakprim_cell.spice ".include nakprim_cell_wiring_a.spice\n" \
         nakprim_cell_wiring_a.spice [string repeat x 51201]]] status output
