@@ -343,12 +343,17 @@ misses and the reviewer's findings, with the run that covers each.
        The offset sigma over CI's 40 samples is 1.77472 mV on both views.
      - ``tests/split_netlist.test`` and the study above.
    * - 15.3
-     - The range bench's DC sweeps on the extracted netlist needed gmin stepping at
-       every point, and one run at tt took 144 s.
+     - The range bench first swept its DC points. With signoff's ngspice settings,
+       which select the compatibility mode hsa, every DC point of the op-amp needs
+       gmin stepping, also inside a sweep, at about 0.45 s a point, so a run took
+       144 s at tt and 3.6 minutes at sf, 27 C, 0.99 V. Without that mode the same
+       deck took 3 to 5 s, which first hid the cost.
      - minor
-     - The bench sets a shunt of 1e18 ohm at every node, as the slew bench does,
-       and a run takes about 3 s.
-     - The range bench's runs in ``make datasheet``.
+     - The bench finds each edge by six steps of regula falsi on the gain at 1 mHz,
+       and a run on the extracted netlist takes about 8 s. The edges agree with
+       the sweep's within 0.3 mV at sf, 27 C, 0.99 V.
+     - The range bench's runs in ``make datasheet``, and its test on behavioural
+       op-amps.
 
 The reviewer found no second stable state, no start-up failure at any corner,
 temperature or supply with the supply ramped over 1 us to 1 ms, and a common-mode
