@@ -13,7 +13,7 @@ OPAMP_PARTS := $(filter opamp_%,$(NAMES))
 BLOCKS := nakprim_opamp
 PACKAGE := $(wildcard nakprim/*.tcl nakprim/kit/*.tcl)
 
-.PHONY: all cells layout netlists lef pex check test signoff sizing crossings mc fixtures pictures clean
+.PHONY: all cells layout netlists lef pex check test signoff sizing crossings mc fixtures pictures datasheet clean FORCE
 .DELETE_ON_ERROR:
 
 all: layout netlists lef pex check signoff
@@ -118,3 +118,28 @@ PICTURED := $(NAMES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 pictures: $(PICTURED) scripts/picture.py
 	@rm -rf build/pictures
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/picture.py build/pictures $(PICTURED)
+
+# Datasheet of the op-amp from the last signoff run of signoff/opamp.toml, which it
+# never runs itself. It runs the range bench, which no row uses, through signoff sim.
+PLOT_PYTHON ?= /usr/bin/python3
+RANGE_JOBS ?= 3
+RANGE_TEMPS ?= -40,27,85
+RANGE_VDDS ?= 0.81
+RANGE_COMMAND = signoff sim blocks/opamp/datasheet.toml range -j $(RANGE_JOBS) --at temp=$(RANGE_TEMPS) --at vdd=$(RANGE_VDDS) --out build/datasheet/range
+
+# The command is kept in a file that changes only with it, so that a new grid runs the bench again.
+build/datasheet/range.cmd: FORCE
+	@mkdir -p build/datasheet
+	@echo '$(RANGE_COMMAND)' | cmp -s - $@ || echo '$(RANGE_COMMAND)' > $@
+
+build/datasheet/range.log: build/datasheet/range.cmd build/pex/nakprim_opamp.spice benches/range.sp \
+		blocks/opamp/datasheet.toml signoff/opamp.toml signoff/opamp.limits.toml
+	@rm -rf build/datasheet/range $@ $@.part
+	@{ echo "command: $(RANGE_COMMAND)"; echo "version: $$(signoff --version)"; } > $@.part
+	$(RANGE_COMMAND) >> $@.part 2>&1 || { tail -n 5 $@.part; echo "range bench failed, see $@.part"; exit 1; }
+	@mv $@.part $@
+
+datasheet: build/datasheet/range.log pictures
+	@rm -f build/datasheet/nakprim_opamp.md
+	$(PLOT_PYTHON) scripts/datasheet.py --run build/signoff/opamp --range-log build/datasheet/range.log \
+		--picture build/pictures/nakprim_opamp.png --study doc/studies/offset_mc.md --out build/datasheet

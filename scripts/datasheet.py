@@ -24,7 +24,7 @@ FOLDER = re.compile(r"^(.+)_temp_(-?[0-9.]+)_vdd_([0-9.]+)$")
 DESCRIPTION = """\
 `nakprim_opamp` is a two-stage op-amp for SKY130 at 0.9 V, 100 nA of bias and a load of 10 pF, drawn with the nakprim library of matched primitives. An NMOS composite input pair folds into PMOS composite fold sources and PMOS cascodes, and an NMOS composite mirror gives the first stage's output N1. A composite output stage of 550 nA drives OUT. The loop is compensated indirectly, with CC1 from OUT to the fold node and CC2 from OUT to the internal node of the mirror's output device. Every branch is a copy of the 100 nA taken at IBIAS.
 
-All figures below come from the extracted netlist, signoff's R+C extraction of the layout, with the wiring inside VDD and VSS dropped."""
+Every simulated figure below comes from the extracted netlist, signoff's R+C extraction of the layout, with the wiring inside VDD and VSS dropped."""
 
 PINS = [
     ("VDD", "supply, 0.81 to 0.99 V"),
@@ -38,7 +38,7 @@ PINS = [
 NOT_SIMULATED = [
     "rejection of the negative supply (VSS), since only VDD carries an ac source in the ac bench",
     "large-signal settling beyond the 0.2 V slew step of the slew bench",
-    "temperatures outside -40 to 85 C",
+    "temperatures outside -40 to 85 C and supplies outside 0.81 to 0.99 V",
     "ageing, hot-carrier and bias-temperature drift",
     "ESD and latch-up",
     "coupling through the substrate and the wells to or from other blocks",
@@ -125,6 +125,8 @@ def read_values(path):
         if len(fields) != 5:
             raise Refusal(f"{where}: {len(fields)} fields, not 5")
         name, point, value, unit, netlist = fields
+        if netlist != "layout":
+            raise Refusal(f"{where}: row {name} ran on the {netlist} netlist, not on the extracted layout")
         rows.setdefault(name, []).append(
             {"where": point, "value": number(value, where), "unit": unit, "netlist": netlist, "line": line_number})
     return rows
@@ -616,8 +618,10 @@ def main():
         spec_rows.append([name, row["about"], limit(row), f"{show(row['typical'])} {unit}",
                           f"{show(row['worst'])} {unit}", row["where"], status(row)])
     parts += ["## Specification",
-              f"Each row is judged at {count(points, 'point')}, at the corners {', '.join(corners)}, at "
-              f"{', '.join(f'{value:g}' for value in temps)} C and at {', '.join(f'{value:g}' for value in vdds)} V. "
+              f"Each row but the offset and the area is judged at {count(points, 'point')}, "
+              f"{'the' if points == len(corners) * len(temps) * len(vdds) else 'out of the'} corners "
+              f"{', '.join(corners)} each at {', '.join(f'{value:g}' for value in temps)} C and "
+              f"{', '.join(f'{value:g}' for value in vdds)} V. "
               f"The worst value over those points is given with the point where it occurs. The typical value is "
               f"the one at {describe(TYPICAL)}. The offset row is the sigma of {len(samples)} mismatch samples at tt, "
               f"and the area row has one value. Stretch rows are measured and printed but gate nothing. {named}",
