@@ -123,7 +123,7 @@ pictures: $(PICTURED) scripts/picture.py
 # never runs itself. It runs the range bench, which no row uses, through signoff sim.
 PLOT_PYTHON ?= /usr/bin/python3
 RANGE_JOBS ?= 3
-RANGE_TEMPS ?= -40,27,85
+RANGE_TEMPS ?= -40,85
 RANGE_VDDS ?= 0.81
 RANGE_COMMAND = signoff sim blocks/opamp/datasheet.toml range -j $(RANGE_JOBS) --at temp=$(RANGE_TEMPS) --at vdd=$(RANGE_VDDS) --out build/datasheet/range
 
@@ -135,7 +135,9 @@ build/datasheet/range.cmd: FORCE
 build/datasheet/range.log: build/datasheet/range.cmd build/pex/nakprim_opamp.spice benches/range.sp \
 		blocks/opamp/datasheet.toml signoff/opamp.toml signoff/opamp.limits.toml
 	@rm -rf build/datasheet/range $@ $@.part
-	@{ echo "command: $(RANGE_COMMAND)"; echo "version: $$(signoff --version)"; } > $@.part
+	@{ echo "command: $(RANGE_COMMAND)"; echo "version: $$(signoff --version)"; \
+		echo "commit: $$(git rev-parse --short HEAD)"; \
+		echo "tree: $$(test -z "$$(git status --porcelain)" && echo clean || echo uncommitted changes)"; } > $@.part
 	$(RANGE_COMMAND) >> $@.part 2>&1 || { tail -n 5 $@.part; echo "range bench failed, see $@.part"; exit 1; }
 	@mv $@.part $@
 

@@ -324,12 +324,16 @@ def study_figures(path):
 def read_range_log(path):
     text = read_text(path, "log of the range run")
     lines = text.splitlines()
-    if len(lines) < 3 or not lines[0].startswith("command: ") or not lines[1].startswith("version: "):
-        raise Refusal(f"{path}: garbled, no command and version lines")
-    if not lines[-1].startswith("Not a sign-off."):
+    header = {}
+    for line, key in zip(lines, ("command", "version", "commit", "tree")):
+        if not line.startswith(f"{key}: ") or not line[len(key) + 2:].strip():
+            raise Refusal(f"{path}: garbled, no {key} line")
+        header[key] = line[len(key) + 2:].strip()
+    if header["tree"] not in ("clean", "uncommitted changes"):
+        raise Refusal(f"{path}: garbled tree line '{header['tree']}'")
+    if len(lines) < 5 or not lines[-1].startswith("Not a sign-off."):
         raise Refusal(f"{path}: signoff sim did not finish: '{lines[-1]}'")
-    command = lines[0][len("command: "):].strip()
-    version = lines[1][len("version: "):].strip()
+    command = header["command"]
     words = shlex.split(command)
     settings = {"temp": None, "vdd": None, "corner": None, "out": None}
     for index, word in enumerate(words):
@@ -344,7 +348,7 @@ def read_range_log(path):
             settings["out"] = following
     if settings["temp"] is None or settings["vdd"] is None or settings["out"] is None:
         raise Refusal(f"{path}: the command gives no --at temp, --at vdd or --out")
-    return command, version, settings
+    return header, settings
 
 
 def range_points(path, settings, corners, root):
@@ -544,7 +548,10 @@ def main():
     named = f"From `{RUN_COMMAND}`, signoff {report['version']}, {state}."
 
     # Range run
-    range_command, range_version, settings = read_range_log(options.range_log)
+    range_run, settings = read_range_log(options.range_log)
+    range_command = range_run["command"]
+    range_state = f"commit {range_run['commit']}, " + \
+        ("clean tree" if range_run["tree"] == "clean" else "tree with uncommitted changes")
     ranges = range_points(options.range_log, settings, corners_of(rows), options.root)
 
     # Loop gain at tt and at the least phase margin
@@ -654,7 +661,7 @@ def main():
               f"{bound(ranges, 'cm_low_v', max)} to {bound(ranges, 'cm_high_v', min)}, and the output from "
               f"{bound(ranges, 'swing_low_v', max)} to {bound(ranges, 'swing_high_v', min)}. "
               f"The table gives the narrowest of each range at every corner. "
-              f"From `{range_command}`, {range_version}, {state}.",
+              f"From `{range_command}`, {range_run['version']}, {range_state}.",
               table(["corner", "common-mode range", "at", "output swing", "at"], range_rows)]
 
     # Figures
@@ -697,11 +704,13 @@ def main():
               "\n".join(f"- {item}" for item in NOT_SIMULATED)]
 
     parts += ["## Runs",
-              f"signoff's report holds no commit, so each run is named by the commit of the tree when the datasheet "
-              f"was made. Every input that `{report_path}` lists matched that tree by its SHA-256.",
+              f"signoff's report holds no commit, so the sign-off run is named by the commit of the tree when the "
+              f"datasheet was made, and every input that `{report_path}` lists matched that tree by its SHA-256. "
+              f"The range run is named by the commit that `make datasheet` found when it started the run.",
               table(["run", "command", "signoff", "commit", "tree"],
                     [["sign-off", f"`{RUN_COMMAND}`", report["version"], commit, tree],
-                     ["range", f"`{range_command}`", range_version.replace("signoff ", ""), commit, tree]])]
+                     ["range", f"`{range_command}`", range_run["version"].replace("signoff ", ""), range_run["commit"],
+                      range_run["tree"]]])]
 
     write_datasheet(os.path.join(options.out, f"{CELL}.md"), parts)
     print(f"datasheet: wrote {os.path.join(options.out, CELL + '.md')}")
