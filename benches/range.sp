@@ -91,6 +91,8 @@ if common_holds
     set edges = ( $edges $edge )
     alter $source dc = 0.55
   end
+else
+  echo "range: the gain at 0.55 V is under 80 dB, so no edge is found"
 end
 
 let cm_low_v = $edges[1]
