@@ -143,7 +143,7 @@ PLOT_PYTHON ?= /usr/bin/python3
 RANGE_JOBS ?= $(WORKERS)
 RANGE_TEMPS ?= -40,27,85
 RANGE_VDDS ?= 0.81,0.9,0.99
-RANGE_COMMAND = signoff sim blocks/opamp/datasheet.toml range -j $(RANGE_JOBS) --at temp=$(RANGE_TEMPS) --at vdd=$(RANGE_VDDS) --out build/datasheet/range
+RANGE_COMMAND = signoff sim blocks/opamp/datasheet.toml range -j $(RANGE_JOBS) --at temp=$(RANGE_TEMPS) --at vdd=$(RANGE_VDDS) --out build/range
 
 # The command is kept in a file that changes only with it, so that a new grid runs the bench again.
 build/datasheet/range.cmd: FORCE
@@ -152,7 +152,7 @@ build/datasheet/range.cmd: FORCE
 
 build/datasheet/range.log: build/datasheet/range.cmd build/pex/nakprim_opamp.spice benches/range.sp \
 		blocks/opamp/datasheet.toml signoff/opamp.toml signoff/opamp.limits.toml
-	@rm -rf build/datasheet/range $@ $@.part
+	@rm -rf build/range $@ $@.part
 	@{ echo "command: $(RANGE_COMMAND)"; echo "version: $$(signoff --version)"; \
 		echo "commit: $$(git rev-parse --short HEAD)"; \
 		echo "tree: $$(test -z "$$(git status --porcelain)" && echo clean || echo uncommitted changes)"; } > $@.part
