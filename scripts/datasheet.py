@@ -674,8 +674,8 @@ def main():
                            f"{swing_from:.3f} to {swing_to:.3f} V", f"{swing_at[1]:g} C, {swing_at[2]:g} V"])
     to_supply = sum(1 for point, figures in ranges.items() if abs(figures["cm_high_v"] - point[2]) < 1e-9)
     parts += ["## Input common-mode range and output swing",
-              "The range bench holds OUT with a servo on INN and reads the DC gain from INP to OUT as the input error "
-              "changes. The input common-mode range is where the gain stays at 80 dB or more with OUT at 0.55 V, and "
+              "The range bench holds OUT with a servo on INN and reads the DC gain, from the input error to OUT at "
+              "1 mHz. The input common-mode range is where the gain stays at 80 dB or more with OUT at 0.55 V, and "
               "the output swing is where it does so with both inputs at 0.55 V. A common-mode range whose gain holds up "
               "to the supply is given with the supply as its upper edge.",
               f"The bench ran at {count(len(range_corners), 'corner')}, each at "

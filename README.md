@@ -233,18 +233,18 @@ The planted fault `input_upper_as_lower` costs about 1 dB on the schematic and p
 
 `make datasheet` writes the op-amp's datasheet, `build/datasheet/nakprim_opamp.md`, with its plots and the layout picture beside it as PNG files. It reads the last `signoff run signoff/opamp.toml` from `build/signoff/opamp`, its report, values and table and the run folders of the ac, slew and offset benches, and never starts that run itself. From them it gives the specification table with the typical value at tt, 27 C, 0.9 V and the worst value with its point, the loop gain at tt and at the point of least phase margin, the slew step at tt and the histogram of the 40 offset samples, beside the 500-sample sigma of *The op-amp under mismatch*. It also takes the layout picture from `make pictures` and runs the range bench. The generator, `scripts/datasheet.py`, runs under `PLOT_PYTHON` (default `/usr/bin/python3`). A missing or garbled input fails it with the file's name, and so does an input of the sign-off run that has changed since the run. Every figure names the run that made it. `tests/datasheet.test` runs it on the small run under `tests/fixtures/datasheet`.
 
-The range bench, `benches/range.sp`, holds OUT with a servo on INN and finds where the DC gain falls under 80 dB, the limit of the gain row. The input common-mode range is found with OUT at 0.55 V and the output swing with both inputs at 0.55 V, and a common-mode range whose gain holds up to the supply ends at the supply. No row uses the bench, so `make datasheet` runs it through `signoff sim` with `blocks/opamp/datasheet.toml`, which includes `signoff/opamp.toml` and adds the bench. `tests/range_bench.test` runs it on behavioural op-amps whose four edges are worked out by hand and holds each within 3 mV.
+The range bench, `benches/range.sp`, holds OUT with a servo on INN and reads the DC gain, from the input error to OUT at 1 mHz, far below the dominant pole. The input common-mode range ends where that gain falls under 80 dB, the limit of the gain row, with OUT at 0.55 V, and the output swing ends there with both inputs at 0.55 V. A common-mode range whose gain holds up to the supply ends at the supply. No row uses the bench, so `make datasheet` runs it through `signoff sim` with `blocks/opamp/datasheet.toml`, which includes `signoff/opamp.toml` and adds the bench, at every corner, temperature and supply of the specification and `ss_passive_low`, 72 points. `tests/range_bench.test` runs it on behavioural op-amps whose four edges are worked out by hand and holds each within 3 mV.
 
-The range bench is the slow part. signoff runs its decks in ngspice's HSPICE compatibility mode, under which every point of the bench's DC sweeps needs gmin stepping, so a run on the extracted op-amp takes about 150 to 200 s of one core against 4 s in plain ngspice. By default `make datasheet` therefore runs it at every corner of `signoff/opamp.toml` at -40 and 85 C and 0.81 V, 16 points, which took 19.7 minutes with `RANGE_JOBS=3`, the rest of the target taking seconds. `make datasheet RANGE_TEMPS=-40,27,85 RANGE_VDDS=0.81,0.9,0.99` runs all 72 points, which took 69.5 minutes on three cores. That run, with the configuration of 8468e4f on the extracted op-amp of d35c723, gave the figures below, and the default points hold all of its narrowest ranges and bounding edges.
+signoff runs its decks in ngspice's compatibility mode hsa, under which every DC point of this op-amp needs gmin stepping, also inside a sweep, at about 0.45 s a point. A first form of the bench swept each range in 5 mV steps and took 150 to 200 s a run, against 4 s outside that mode. The bench therefore finds each edge from its rail inwards by six steps of regula falsi on the gain, and a run takes about 8 s of one core. Its edges agreed with those of the sweep within 0.3 mV at sf, 27 C, 0.99 V. `make datasheet WORKERS=6` took 3 minutes at b9ec992, most of it the range bench, and gave these figures.
 
 | figure | value | where |
 |---|---|---|
-| narrowest input common-mode range | 0.351 to 0.810 V | fs, -40 C, 0.81 V |
-| narrowest output swing | 0.111 to 0.695 V | fs, 85 C, 0.81 V |
+| narrowest input common-mode range | 0.350 to 0.810 V | fs, -40 C, 0.81 V |
+| narrowest output swing | 0.111 to 0.696 V | fs, 85 C, 0.81 V |
 | input common-mode range at tt | 0.200 to 0.900 V | tt, 27 C, 0.9 V |
 | output swing at tt | 0.084 to 0.815 V | tt, 27 C, 0.9 V |
 
-The lower edge of the common-mode range rises as the input pair's threshold rises, so it is highest at -40 C with slow NMOS, and the output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at 71 of the 72 points. At ff, 85 C, 0.9 V the bench gives 0.814 V, but there the gain dips to 69.8 dB at the single sweep point of 0.815 V between points of 107.9 and 107.5 dB. A dip at one point between two of over 107 dB comes from the solver rather than the op-amp. At 80 dB the bench must resolve a change of 1 uV in the input error between two sweeps, which is ngspice's default node tolerance, so one point that converged to a slightly different solution ends the range. The bench has not been changed for this.
+The lower edge of the common-mode range rises as the input pair's threshold rises, so it is highest at -40 C with slow NMOS, and the output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at all 72 points. These ranges are those of the gain alone. The common-mode window of the sizing report also keeps 4 kT/q across the tail and the output devices, and is narrower.
 
 ## Set-up and use
 
