@@ -175,7 +175,7 @@ Every sample holds the phase margin, UGBW, DC gain and supply current rows at bo
 | IBIAS | an exponential diode that sinks 100 nA at 0.380 V, 39.5 mV for each factor of e |
 | supply current | the extracted current less the bias, drawn from VDD in proportion to the current that IBIAS sinks |
 
-`make macromodel` runs the ac, slew and range benches and the deck `blocks/opamp/macromodel_bias.sp`, which prints the voltage at IBIAS and its slope, on the extracted op-amp at tt, 27 C, 0.9 V through `signoff sim` with `blocks/opamp/macromodel.toml`. It fits the model and writes the parameter file with the extracted figures that the model is held against and the run that made them. It takes about two and a half minutes, most of it the range bench, and is not part of CI. A figure that is missing or garbled in a run log fails it with the figure's name.
+`make macromodel` runs the ac, slew and range benches and the deck `blocks/opamp/macromodel_bias.sp`, which prints the voltage at IBIAS and its slope, on the extracted op-amp at tt, 27 C, 0.9 V through `signoff sim` with `blocks/opamp/macromodel.toml`. It fits the model and writes the parameter file with the extracted figures that the model is held against and the run that made them. At 4789b80 it took about two and a half minutes, most of it in the first form of the range bench, which swept its ranges, and it is not part of CI. A figure that is missing or garbled in a run log fails it with the figure's name.
 
 The gain, both poles and the zero come from the ac bench's loop gain, by least squares on its magnitude and phase from 1 Hz to the first point past -180 degrees. The crossing of the fine sweep counts as a hundred of those points, since an even fit put the crossing 8 % low. A real second pole and a left-half-plane zero can't follow this loop. Near the crossing its gain stands above the one-pole line while its phase lags, which only a peaked pair gives, and fits of a real pole and a zero that held the crossing and the phase margin pushed the zero to infinity. The source current is the rising edge times the bench's 10 pF. The pair's full slew is searched on the model in the slew bench, since the model's peaking speeds its falling edge beyond any closed form, and the script fails if the fitted model's edges are more than 1 % off the extracted ones.
 
@@ -186,7 +186,7 @@ The gain, both poles and the zero come from the ac bench's loop gain, by least s
 xdut vdd 0 inp inn out ibias nakprim_opamp offset=1m
 ```
 
-The table compares the model with the extracted op-amp at tt, 27 C, 0.9 V. The extracted figures come from `make macromodel` at 4789b80. The model's come from the ac, slew and range benches on the compiled model at 0.9 V, built as in `tests/macromodel.test`, which holds the first six figures within the tolerances given.
+The table compares the model with the extracted op-amp at tt, 27 C, 0.9 V. The extracted figures come from `make macromodel` at 4789b80, the ranges from the first form of the range bench. The model's come from the ac, slew and range benches on the compiled model at 0.9 V, built as in `tests/macromodel.test`, which holds the first six figures within the tolerances given.
 
 | figure | extracted | model | held within |
 |---|---|---|---|
@@ -235,7 +235,7 @@ The planted fault `input_upper_as_lower` costs about 1 dB on the schematic and p
 
 The range bench, `benches/range.sp`, holds OUT with a servo on INN and reads the DC gain, from the input error to OUT at 1 mHz, far below the dominant pole. The input common-mode range ends where that gain falls under 80 dB, the limit of the gain row, with OUT at 0.55 V, and the output swing ends there with both inputs at 0.55 V. A common-mode range whose gain holds up to the supply ends at the supply. No row uses the bench, so `make datasheet` runs it through `signoff sim` with `blocks/opamp/datasheet.toml`, which includes `signoff/opamp.toml` and adds the bench, at every corner, temperature and supply of the specification and `ss_passive_low`, 72 points. `tests/range_bench.test` runs it on behavioural op-amps whose four edges are worked out by hand and holds each within 3 mV.
 
-signoff runs its decks in ngspice's compatibility mode hsa, under which every DC point of this op-amp needs gmin stepping, also inside a sweep, at about 0.45 s a point. A first form of the bench swept each range in 5 mV steps and took 150 to 200 s a run, against 4 s outside that mode. The bench therefore finds each edge from its rail inwards by six steps of regula falsi on the gain, and a run takes about 8 s of one core. Its edges agreed with those of the sweep within 0.3 mV at sf, 27 C, 0.99 V. `make datasheet WORKERS=6` took 3 minutes at b9ec992, most of it the range bench, and gave these figures.
+signoff runs its decks in ngspice's compatibility mode hsa, under which every DC point of this op-amp needs gmin stepping, also inside a sweep, at about 0.45 s a point. A first form of the bench swept each range in 5 mV steps and took 144 to 220 s a run, against 3 to 5 s outside that mode. The bench therefore finds each edge from its rail inwards by six steps of regula falsi on the gain, and a run takes about 8 s of one core. Its edges agreed with those of the sweep within 0.3 mV at sf, 27 C, 0.99 V. `make datasheet WORKERS=6` took 3 minutes at b9ec992, most of it the range bench, and gave these figures.
 
 | figure | value | where |
 |---|---|---|
@@ -252,12 +252,12 @@ The project needs Magic, netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib an
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout and netlist into `build/`, runs the ring and dummy check, and runs `signoff run` on `signoff/primitives.toml` and `signoff/opamp.toml` |
+| `make` | builds every layout and netlist into `build/`, runs the ring and dummy check, runs `signoff run` on `signoff/primitives.toml` and `signoff/opamp.toml`, and then builds the macromodel and the datasheet |
 | `make test` | runs the unit tests under `tests/`, ending in a line `N passed, N failed` |
 
 The last line of `signoff run` gives the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `.ci/run` prints.
 
-Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above, the parts of the extracted view, and the 50 KB limit on every file in `build/mag`, `build/gds`, `build/netlist`, `build/lef` and `build/pex`, after `make pex`), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores), `make crossings` (the crossing study above, outside CI, about ten minutes on four cores), `make mc` (the mismatch study above, `N=500` samples of the offset by default, about two minutes on six cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
+Other targets are `make cells` (the primitive cells alone), `make layout` (the cells and the op-amp), `make pex` (the op-amp's extracted netlist for the benches), `make netlists`, `make lef` (the LEF view of every cell from Magic, with the labelled port metal as pins and the rest as obstructions), `make check` (the layout checks above, the parts of the extracted view, and the 50 KB limit on every file in `build/mag`, `build/gds`, `build/netlist`, `build/lef` and `build/pex`, and in `build/osdi` and `build/datasheet` where they are built, after `make pex`), `make va` and `make macromodel` (the macromodel and its fit, see Macromodel), `make datasheet` (see Datasheet), `make pictures` (a PNG of each cell and of the op-amp in `build/pictures`, in the kit's own layer colours), `make sizing` (the sizing report and the fault study, a few minutes of ngspice on `WORKERS` cores), `make crossings` (the crossing study above, outside CI, about ten minutes on four cores), `make mc` (the mismatch study above, `N=500` samples of the offset by default, about two minutes on six cores) and `make fixtures` (the paper's comparison table, copied by command from the shared reference copy).
 
 ## Sign-off
 
