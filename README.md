@@ -101,8 +101,10 @@ $PYTHON_EXE -c "import glob, klayout.db as db; layout = db.Layout(); [layout.rea
 | abstract | `build/lef/nakprim_opamp.lef` | `make lef` |
 | symbol netlist | `build/netlist/nakprim_opamp.spice` | `make netlists` |
 | extracted netlist | `build/pex/nakprim_opamp.spice` and the parts it includes | `make pex` |
+| macromodel | `build/osdi/nakprim_opamp.osdi`, compiled from `veriloga/nakprim_opamp.va` | `make va` |
+| datasheet | `build/datasheet/nakprim_opamp.md` and its pictures | `make datasheet` |
 
-Every built file stays under 50 KB, and `make check` fails on one that does not. The symbol netlist holds the op-amp's ports in order and no devices, for a netlist that uses the op-amp as a black box, such as the LVS netlist of a chip. `scripts/symbol.tcl` writes it from the `.subckt` line of the schematic. To simulate the op-amp, include the schematic or the extracted view.
+Every built file stays under 50 KB, and `make check` fails on one that does not. The symbol netlist holds the op-amp's ports in order and no devices, for a netlist that uses the op-amp as a black box, such as the LVS netlist of a chip. `scripts/symbol.tcl` writes it from the `.subckt` line of the schematic. To simulate the op-amp, include the schematic, the extracted view or the macromodel.
 
 The extracted op-amp is about 200 KB as one flat netlist, so `make pex` splits it with `scripts/split_netlist.tcl`. The devices go into parts of their own in the order of the flat netlist, and the resistors and capacitors of each net into a part named after the net, such as `nakprim_opamp_wiring_out`. A capacitor goes with the net of its first node. The pieces of a net are renamed from signoff's `NET__ROOTtK` to `NET__tK`, which is unique within the net and keeps the parts small. The top file `build/pex/nakprim_opamp.spice` includes the parts that lie beside it and instances the device parts first. A flattened deck therefore meets the devices in the flat order, and each mismatch sample draws the same values as on the flat netlist. ngspice reads an include relative to the file that holds it, and signoff reads the split view as it reads a flat one. The flat netlist is left in `build/extracted/nakprim_opamp.joined.spice`, beside signoff's own extraction, as the input of the split and not as a view. `make check` fails on a part that a top file includes but that is missing, and on a `build/pex` without any extracted view.
 
