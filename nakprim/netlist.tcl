@@ -14,3 +14,29 @@ proc ::nakprim::netlist {cell source} {
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
+
+# Kind and nodes of an element line of an extracted netlist
+# Only two-node resistors and capacitors and kit devices are taken. WHO and NUMBER
+# name the caller and the line in an error.
+proc ::nakprim::extracted_element {line number who} {
+    set words [regexp -all -inline {\S+} $line]
+    set kind [string toupper [string index [lindex $words 0] 0]]
+    switch -- $kind {
+        R - C {
+            if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
+                error "$who: line $number: '$line' is no two-node resistor or capacitor"
+            }
+            return [list $kind [lrange $words 1 2]]
+        }
+        X {
+            set model [lsearch -regexp $words {^sky130_fd_pr__}]
+            if {$model < 3} {
+                error "$who: line $number: '$line' is no kit device"
+            }
+            return [list $kind [lrange $words 1 $model-1]]
+        }
+        default {
+            error "$who: line $number: unparsed line '$line'"
+        }
+    }
+}

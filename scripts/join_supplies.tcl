@@ -1,4 +1,6 @@
 # Join the pieces of supply nets in an extracted netlist
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+package require nakprim
 
 # signoff names a net's pieces NET__* in an "rc" extraction. Each piece of a
 # net named here becomes the net, and the resistors and capacitors that then
@@ -15,25 +17,7 @@ proc join_supplies {text nets} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        set kind [string toupper [string index [lindex $words 0] 0]]
-        switch -- $kind {
-            R - C {
-                if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
-                    error "join_supplies: line $number: '$line' is no two-node resistor or capacitor"
-                }
-                set nodes [lrange $words 1 2]
-            }
-            X {
-                set model [lsearch -regexp $words {^sky130_fd_pr__}]
-                if {$model < 3} {
-                    error "join_supplies: line $number: '$line' is no kit device"
-                }
-                set nodes [lrange $words 1 $model-1]
-            }
-            default {
-                error "join_supplies: line $number: unparsed line '$line'"
-            }
-        }
+        lassign [nakprim::extracted_element $line $number join_supplies] kind nodes
 
         set joined [lmap node $nodes {
             expr {[regexp $pattern $node - net] ? $net : $node}

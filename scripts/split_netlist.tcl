@@ -49,25 +49,7 @@ proc read_flat {text} {
         if {$name eq "" || $ended} {
             error "split_netlist: line $number: '$line' is outside the subcircuit"
         }
-        set kind [string toupper [string index [lindex $words 0] 0]]
-        switch -- $kind {
-            R - C {
-                if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
-                    error "split_netlist: line $number: '$line' is no two-node resistor or capacitor"
-                }
-                set nodes [lrange $words 1 2]
-            }
-            X {
-                set model [lsearch -regexp $words {^sky130_fd_pr__}]
-                if {$model < 3} {
-                    error "split_netlist: line $number: '$line' is no kit device"
-                }
-                set nodes [lrange $words 1 $model-1]
-            }
-            default {
-                error "split_netlist: line $number: unparsed line '$line'"
-            }
-        }
+        lassign [nakprim::extracted_element $line $number split_netlist] kind nodes
         set count [llength $nodes]
         set short [lmap node $nodes {
             set renamed [short_node $node]
