@@ -688,7 +688,7 @@ def main():
               f"The offset bench reads V(OUT) - V(INP) of a follower at 0.55 V. The {len(samples)} mismatch samples "
               f"of the `offset_sigma` row at tt have a sigma of {show(sigma)} mV and a mean of "
               f"{show(statistics.mean(samples))} mV. *{study_title}*, section Input offset, gives a sigma of "
-              f"{show(study['sigma'])} mV from {study['samples']:.0f} samples of the same bench and netlist, drawn "
+              f"{show(study['sigma'])} mV from {study['samples']:.0f} samples of the same bench, drawn "
               f"as the dashed curve.",
               "![Figure 3. Offset histogram](offset_histogram.png)",
               f"Figure 3. Offset of {len(samples)} samples at tt. {named}",

@@ -160,7 +160,7 @@ The planted fault `input_upper_as_lower` costs about 1 dB on the schematic and p
 
 The range bench, `benches/range.sp`, holds OUT with a servo on INN and finds where the DC gain falls under 80 dB, the limit of the gain row. The input common-mode range is found with OUT at 0.55 V and the output swing with both inputs at 0.55 V, and a common-mode range whose gain holds up to the supply ends at the supply. No row uses the bench, so `make datasheet` runs it through `signoff sim` with `blocks/opamp/datasheet.toml`, which includes `signoff/opamp.toml` and adds the bench. `tests/range_bench.test` runs it on behavioural op-amps whose four edges are worked out by hand and holds each within 3 mV.
 
-The range bench is the slow part. signoff runs its decks in ngspice's HSPICE compatibility mode, under which every point of the bench's DC sweeps needs gmin stepping, so a run on the extracted op-amp takes about 150 to 200 s of one core against 4 s in plain ngspice. By default `make datasheet` therefore runs it at every corner of `signoff/opamp.toml` at -40 and 85 C and 0.81 V, 16 points, which took 19.7 minutes with `RANGE_JOBS=3`, the rest of the target taking seconds. `make datasheet RANGE_TEMPS=-40,27,85 RANGE_VDDS=0.81,0.9,0.99` runs all 72 points, which took 69.5 minutes on three cores. That run, with the configuration of 8468e4f on the extracted op-amp of d35c723, gave the figures below, and the default points hold all of its narrowest ranges and bounding edges.
+The range bench is the slow part. signoff runs its decks in ngspice's HSPICE compatibility mode, under which every point of the bench's DC sweeps needs gmin stepping, so a run on the extracted op-amp takes about 150 to 200 s of one core against 4 s in plain ngspice. By default `make datasheet` therefore runs it at every corner of `signoff/opamp.toml` at -40 and 85 C and 0.81 V, 16 points. From an empty `build/datasheet` at 3038bf6 the target took 21.4 minutes with the default `RANGE_JOBS=3`, of which the generator and the pictures took about 9 s. `make datasheet RANGE_TEMPS=-40,27,85 RANGE_VDDS=0.81,0.9,0.99` runs all 72 points, which took 69.5 minutes on three cores. That run, with the configuration of 8468e4f on the extracted op-amp of d35c723, gave the figures below, and the default points hold all of its narrowest ranges and bounding edges.
 
 | figure | value | where |
 |---|---|---|
