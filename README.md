@@ -169,7 +169,7 @@ The range bench is the slow part. signoff runs its decks in ngspice's HSPICE com
 | input common-mode range at tt | 0.200 to 0.900 V | tt, 27 C, 0.9 V |
 | output swing at tt | 0.084 to 0.815 V | tt, 27 C, 0.9 V |
 
-The lower edge of the common-mode range rises as the input pair's threshold rises, so it is highest at -40 C with slow NMOS, and the output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at 71 of the 72 points. At ff, 85 C, 0.9 V the bench gives 0.814 V, but there the gain dips to 69.8 dB at the single sweep point of 0.815 V between points of 107.9 and 107.5 dB. A dip at one point between two of over 107 dB comes from the solver rather than the op-amp. At 80 dB the bench must resolve a change of 1 uV in the input error between two sweeps, which is ngspice's default node tolerance, so one point that converged to a slightly different solution ends the range. The bench has not been changed for this.
+The lower edge of the common-mode range is highest at -40 C and with slow PMOS, at fs and ss, which has not been analysed further. The output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at 71 of the 72 points. At ff, 85 C, 0.9 V the bench gives 0.814 V, but there the gain dips to 69.8 dB at the single sweep point of 0.815 V between points of 107.9 and 107.5 dB. A dip at one point between two of over 107 dB comes from the solver rather than the op-amp. At 80 dB the bench must resolve a change of 1 uV in the input error between two sweeps, which is ngspice's default node tolerance, so one point that converged to a slightly different solution ends the range. The bench has not been changed for this.
 
 ## Set-up and use
 
