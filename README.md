@@ -246,7 +246,7 @@ signoff runs its decks in ngspice's compatibility mode hsa, under which every DC
 | input common-mode range at tt | 0.200 to 0.900 V | tt, 27 C, 0.9 V |
 | output swing at tt | 0.084 to 0.815 V | tt, 27 C, 0.9 V |
 
-The lower edge of the common-mode range rises as the input pair's threshold rises, so it is highest at -40 C with slow NMOS, and the output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at all 72 points. These ranges are those of the gain alone. The common-mode window of the sizing report also keeps 4 kT/q across the tail and the output devices, and is narrower.
+The lower edge of the common-mode range is highest at -40 C and with slow PMOS, at fs and ss, which has not been analysed further. The output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at all 72 points. These ranges are those of the gain alone. The common-mode window of the sizing report also keeps 4 kT/q across the tail and the output devices, and is narrower.
 
 ## Set-up and use
 
