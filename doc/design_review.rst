@@ -354,6 +354,29 @@ misses and the reviewer's findings, with the run that covers each.
        the sweep's within 0.3 mV at sf, 27 C, 0.99 V.
      - The range bench's runs in ``make datasheet``, and its test on behavioural
        op-amps.
+   * - 15.4
+     - The loop of the extracted op-amp can't be fitted by a real second pole and a
+       left-half-plane zero. Near the crossing its gain stands above the one-pole
+       line while its phase lags, and fits that held the crossing and the phase
+       margin pushed the zero to infinity.
+     - minor
+     - The macromodel's non-dominant part is 1 + s/w2 + s^2/(w2 wz), with w2 the
+       pole at OUT and wz the frequency of eq. 9, as the hand figure of the phase
+       margin forms them. It has no numerator zero. Its gain margin is 4.50 dB
+       against the extracted 6.32 dB at tt.
+     - ``tests/macromodel.test``, which holds the DC gain, UGBW, phase margin,
+       supply current and both slews at tt, and each parameter against a hand
+       figure.
+   * - 15.5
+     - The first range bench read the gain from the difference of two DC sweeps,
+       which must resolve 1 uV of input error, ngspice's node tolerance. At ff,
+       85 C, 0.9 V one sweep point gave 69.8 dB between points of 107.9 and
+       107.5 dB and ended the common-mode range at 0.814 V.
+     - minor
+     - The bench reads the gain from an ac analysis at 1 mHz at each point, which
+       needs no difference. The common-mode range holds up to the supply at all
+       72 points.
+     - The range bench's runs in ``make datasheet``.
 
 The reviewer found no second stable state, no start-up failure at any corner,
 temperature or supply with the supply ramped over 1 us to 1 ms, and a common-mode
