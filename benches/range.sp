@@ -52,6 +52,11 @@ if common_holds
     let holds = gain_db ge 80
     if holds
       set edge = $outer
+      if $index eq 2
+        echo "cm_high: the gain holds at 80 dB up to the supply"
+      else
+        echo "edge $index: the gain holds at 80 dB out to the rail"
+      end
     else
       set kept = 0
       set inner_weight = 1
