@@ -177,7 +177,7 @@ Every sample holds the phase margin, UGBW, DC gain and supply current rows at bo
 | IBIAS | an exponential diode that sinks 100 nA at 0.380 V, 39.5 mV for each factor of e |
 | supply current | the extracted current less the bias, drawn from VDD in proportion to the current that IBIAS sinks |
 
-`make macromodel` runs the ac, slew and range benches and the deck `blocks/opamp/macromodel_bias.sp`, which prints the voltage at IBIAS and its slope, on the extracted op-amp at tt, 27 C, 0.9 V through `signoff sim` with `blocks/opamp/macromodel.toml`. It fits the model and writes the parameter file with the extracted figures that the model is held against and the run that made them. At 4789b80 it took about two and a half minutes, most of it in the first form of the range bench, which swept its ranges, and it is not part of CI. A figure that is missing or garbled in a run log fails it with the figure's name.
+`make macromodel` runs the ac, slew and range benches and the deck `blocks/opamp/macromodel_bias.sp`, which prints the voltage at IBIAS and its slope, on the extracted op-amp at tt, 27 C, 0.9 V through `signoff sim` with `blocks/opamp/macromodel.toml`. It fits the model and writes the parameter file with the extracted figures that the model is held against and the run that made them. At 4789b80 it took about two and a half minutes, most of it in the first form of the range bench, which swept its ranges. With the present range bench it took 14 s on three cores. It is not part of CI. A figure that is missing or garbled in a run log fails it with the figure's name.
 
 The gain, both poles and the zero come from the ac bench's loop gain, by least squares on its magnitude and phase from 1 Hz to the first point past -180 degrees. The crossing of the fine sweep counts as a hundred of those points, since an even fit put the crossing 8 % low. A real second pole and a left-half-plane zero can't follow this loop. Near the crossing its gain stands above the one-pole line while its phase lags, which only a peaked pair gives, and fits of a real pole and a zero that held the crossing and the phase margin pushed the zero to infinity. The source current is the rising edge times the bench's 10 pF. The pair's full slew is searched on the model in the slew bench, since the model's peaking speeds its falling edge beyond any closed form, and the script fails if the fitted model's edges are more than 1 % off the extracted ones.
 
