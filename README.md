@@ -225,7 +225,7 @@ The model is fitted at one point. Its loop and edges don't follow process, tempe
 
 ### Crossings
 
-`make crossings` runs the ac bench at the 40 crossings of process, passives, temperature and supply that the locked corners leave out, and the primitive samples' benches at 20, on the extracted netlists, and writes *Crossing runs after extraction* with the run that made it. It is not part of CI. Every binding row holds at every crossing, and the least phase margin is at `ss_passive_low`, -40 C, 0.81 V, which CI therefore keeps. *The crossing runs* gives the findings, and `doc/studies/phase_margin_hand.tcl` works out the phase margin by hand at that point.
+`make crossings` runs the ac bench at the 40 crossings of process, passives, temperature and supply that the locked corners leave out, and the primitive samples' benches at 20, on the extracted netlists, and writes *Crossing runs after extraction* with the run that made it. It is not part of CI. Every binding row holds at every crossing, and the least phase margin is at `ss_passive_low`, -40 C, 0.81 V, which CI therefore keeps. *The crossing runs* gives the findings, and `doc/studies/phase_margin_hand.tcl` works out the phase margin by hand at that point. It reads the fingers from a flat netlist, so give it `build/extracted/nakprim_opamp.joined.spice` rather than the split view.
 
 The area is that of the bounding box. The cells alone take about 17,900 um2, which leaves about 2,100 um2 for the channels and gaps, and the present floorplan can't fit in that. The MiM array spends 35 units of area on 11 units of capacitance, the output load and fold sources leave much of their n-well empty beside their upper rows, and the mirror's long lower row sets the width of the lowest row.
 
