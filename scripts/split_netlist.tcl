@@ -12,6 +12,8 @@ proc node_net {node} {
 }
 
 # A piece NET__ROOTtK of a net keeps only NET__tK, which is unique within the net
+# ngspice takes node names without regard to case, so two short names that differ
+# only in case clash too.
 proc short_node {node} {
     if {[regexp {^(.+?)__\S*?([tn]\d+)$} $node - net piece]} {
         return ${net}__$piece
@@ -53,10 +55,11 @@ proc read_flat {text} {
         set count [llength $nodes]
         set short [lmap node $nodes {
             set renamed [short_node $node]
-            if {[dict exists $names $renamed] && [dict get $names $renamed] ne $node} {
-                error "split_netlist: line $number: $node and [dict get $names $renamed] would both be $renamed"
+            set key [string tolower $renamed]
+            if {[dict exists $names $key] && [dict get $names $key] ne $node} {
+                error "split_netlist: line $number: $node and [dict get $names $key] would both be $renamed"
             }
-            dict set names $renamed $node
+            dict set names $key $node
             set renamed
         }]
         set line [join [concat [lindex $words 0] $short [lrange $words $count+1 end]] " "]

@@ -113,6 +113,10 @@ test split-rename-clash "two pieces that would share a short name fail" -body {
     split_netlist ".subckt top A\nR1 A__a_1_2t5 A 1.0\nR2 A__b_3_4t5 A 1.0\n.ends top" 20000 sample
 } -returnCodes error -result "split_netlist: line 3: A__b_3_4t5 and A__a_1_2t5 would both be A__t5"
 
+test split-rename-case "two pieces whose short names differ only in case fail" -body {
+    split_netlist ".subckt top A\nR1 A__a_1_2t5 A 1.0\nR2 a__b_3_4t5 A 1.0\n.ends top" 20000 sample
+} -returnCodes error -result "split_netlist: line 3: a__b_3_4t5 and A__a_1_2t5 would both be a__t5"
+
 test split-garbled "a line that is no element fails with its number" -body {
     split_netlist ".subckt top A\nL1 A__a A 1n\n.ends top" 20000 sample
 } -returnCodes error -result "split_netlist: line 2: unparsed line 'L1 A__a A 1n'"
