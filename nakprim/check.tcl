@@ -525,10 +525,7 @@ proc ::nakprim::check_includes {path} {
         return [list "[file tail $path]: no such file"]
     }
     set findings {}
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path "extracted view"] \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line - included]} {
             if {![file exists [file join [file dirname $path] $included]]} {
                 lappend findings "[file tail $path]: includes $included, which is missing"

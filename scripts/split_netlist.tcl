@@ -94,9 +94,7 @@ proc chunks {lines budget} {
 
 # Nodes of an element line that read_flat has passed
 proc line_nodes {line} {
-    set words [regexp -all -inline {\S+} $line]
-    set count [expr {[string match {[Xx]*} $line] ? [lsearch -regexp $words {^sky130_fd_pr__}] : 3}]
-    lrange $words 1 $count-1
+    lindex [nakprim::extracted_element $line 0 split_netlist] 1
 }
 
 # Ports written five to a continuation line
