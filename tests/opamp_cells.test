@@ -2,7 +2,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # Composite pairs carry no device name, so the op-amp's name is given here.
-set pair_names {opamp_output_driver M9 opamp_output_load M10 opamp_bias_p MB2 opamp_bias_cascode MB4}
+set pair_names {opamp_output_driver M9 opamp_output_load M10 opamp_bias_p MB2 opamp_bias_cascode MB4
+    opamp_replica_inn MR1 opamp_replica_inp MR2}
 
 # Device parts of a netlist: NAME:PART -> {total width, length, drain gate source, count}
 proc netlist_parts {text} {
@@ -51,6 +52,12 @@ proc cell_parts {root pair_names} {
         }
         foreach part [nakprim::group_parts $devices] {
             lassign $part id device tag body
+
+            # The halves of a composite drawn in two cells carry the part in their names.
+            if {$tag eq "" && [regexp {^(M[A-Z]*[0-9]+)(L|U)$} $device - base half]} {
+                set device $base
+                set tag $half
+            }
             set count [nakprim::part_fingers $body]
             set nets [lmap key {d g s} {dict get $body nets $key}]
             add_part parts $device:$tag [dict get $body w] [dict get $body l] $nets $count
@@ -80,7 +87,7 @@ test every-device "every transistor of the op-amp is in one cell, with its total
         }
     }
     list [dict size $from_netlist] $differences
-} -result {28 {}}
+} -result {31 {}}
 
 test parts-sum "fingers of one device add up their widths" -body {
     netlist_parts "XM1L_1 X1 INN TAIL VSS model w=5 l=1\nXM1L_2 X1 INN TAIL VSS model w=5 l=1\n"

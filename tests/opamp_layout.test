@@ -5,7 +5,8 @@ set netlist_path [file join $root blocks opamp nakprim_opamp.spice]
 set spec [nakprim::read_dict [file join $root blocks opamp placement.tcl] placement]
 
 # Composite pairs carry no device name, so the op-amp's name is given here.
-set pair_names {opamp_output_driver M9 opamp_output_load M10 opamp_bias_p MB2 opamp_bias_cascode MB4}
+set pair_names {opamp_output_driver M9 opamp_output_load M10 opamp_bias_p MB2 opamp_bias_cascode MB4
+    opamp_replica_inn MR1 opamp_replica_inp MR2}
 
 # Ports, devices and the nets of each device of a hand-written subcircuit
 proc read_netlist {text} {
@@ -176,9 +177,9 @@ test opamp-layout-netlist "every device has a placed cell and every net a wire" 
     assembly_findings $spec $netlist $block $pair_names
 } -result {}
 
-test opamp-layout-devices "the netlist holds the op-amp's 28 transistor parts and two capacitors" -body {
+test opamp-layout-devices "the netlist holds the op-amp's 31 transistor parts and two capacitors" -body {
     dict size [dict get $netlist devices]
-} -result 30
+} -result 33
 
 test opamp-layout-device-removed "a copy without the tail cell names its devices" -body {
     set copy $spec
@@ -202,7 +203,7 @@ test opamp-layout-net-removed "a copy without one net names it" -body {
 
 test opamp-layout-wrong-pin "a pin taken for the wrong net is named" -body {
     set copy $spec
-    dict set copy nets MD [concat [dict get $copy nets MD] {{pin mirror.N1 C4 30}}]
+    dict set copy nets MD [concat [dict get $copy nets MD] {{pin mirror.N1 C5 30}}]
     assembly_findings $copy $netlist $block $pair_names
 } -result {{net MD is routed from pin mirror.N1}}
 
@@ -222,22 +223,22 @@ test opamp-layout-missing "a missing netlist fails" -body {
 
 test opamp-layout-short "a short between two nets of the spec is a routing finding" -body {
     set copy $spec
-    dict set copy nets MD [concat [dict get $copy nets MD] {{run 23 C3 C4}}]
+    dict set copy nets MD [concat [dict get $copy nets MD] {{run -16.5 C3 C5}}]
     set findings [dict get [nakprim::assemble $copy [spec_cells $copy]] findings]
     expr {[llength $findings] > 0}
 } -result 1
 
 test opamp-layout-unknown-row "an instance in a row that the spec doesn't have is refused" -body {
     set copy $spec
-    dict set copy instances tail row N3
+    dict set copy instances tail row N4
     nakprim::assemble $copy [spec_cells $copy]
-} -returnCodes error -match glob -result "*instance tail: row 'N3' with a span of 1 is not within the rows*"
+} -returnCodes error -match glob -result "*instance tail: row 'N4' with a span of 1 is not within the rows*"
 
 test opamp-layout-span "a cell that hangs below the last row is refused" -body {
     set copy $spec
     dict set copy instances compensation span 3
     nakprim::assemble $copy [spec_cells $copy]
-} -returnCodes error -match glob -result "*instance compensation: row 'N1' with a span of 3*"
+} -returnCodes error -match glob -result "*instance compensation: row 'N2' with a span of 3*"
 
 test opamp-layout-no-channel "a row without a channel is refused" -body {
     set copy $spec

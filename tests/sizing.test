@@ -59,7 +59,7 @@ test sizing-area-rule "the area rules of the lower devices hold" -body {
         lappend areas [expr {[dict get $size w]*[dict get $size l]*[dict get $size fingers]}]
     }
     set areas
-} -result {40 480 90}
+} -result {360 480 90}
 
 test sizing-area-refused "a lower device under its area rule is refused" -body {
     set saved $nakprim::sizing::groups
@@ -170,7 +170,7 @@ test sizing-fault-netlist "input_upper_as_lower gives M1U and M2U the fingers of
     set copy [nakprim::sizing::faulted_netlist $netlist [file join $scratch faulted.spice]]
     set faulted [nakprim::sizing::read_netlist $copy]
     list [dict get $faulted M1U] [dict get $faulted M2U] [dict get $faulted M1L]
-} -result {{type n w 5 l 1 fingers 8} {type n w 5 l 1 fingers 8} {type n w 5 l 1 fingers 8}}
+} -result {{type n w 10 l 3 fingers 12} {type n w 10 l 3 fingers 12} {type n w 10 l 3 fingers 12}}
 
 test sizing-fault-connection "the faulted upper fingers keep the fold nodes as drains" -body {
     set text [read_file [file join $scratch faulted.spice]]

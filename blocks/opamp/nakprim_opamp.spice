@@ -11,13 +11,67 @@ XMB0U_2 IBIAS IBIAS XB0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 XMB0U_3 IBIAS IBIAS XB0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 XMB0U_4 IBIAS IBIAS XB0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 
-* PMOS bias, an NMOS copy of the reference into a PMOS composite diode
-XMB1L_1 XB1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4
-XMB1L_2 XB1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4
-XMB1U_1 VBP IBIAS XB1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMB1U_2 VBP IBIAS XB1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMB1U_3 VBP IBIAS XB1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMB1U_4 VBP IBIAS XB1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+* PMOS bias, a replica of the tail and the input pair into a PMOS composite diode.
+* A common-mode step moves the replica tail MR as it moves the tail, so the fold
+* sources follow the tail current and the step cancels at N1 under mismatch.
+XMR_1 R IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
+XMR_2 R IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
+XMR1L_1 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR1L_2 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR1L_3 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR1L_4 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR1L_5 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR1L_6 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR1L_7 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR1L_8 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR1U_1 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_2 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_3 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_4 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_5 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_6 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_7 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_8 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_9 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_10 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_11 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_12 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_13 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_14 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_15 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_16 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_17 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_18 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_19 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR1U_20 VBP INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2L_1 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR2L_2 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR2L_3 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR2L_4 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR2L_5 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR2L_6 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR2L_7 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR2L_8 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XMR2U_1 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_2 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_3 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_4 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_5 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_6 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_7 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_8 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_9 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_10 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_11 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_12 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_13 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_14 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_15 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_16 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_17 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_18 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_19 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMR2U_20 VBP INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XMB2L_1 XB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XMB2L_2 XB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 XMB2L_3 XB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6
@@ -40,14 +94,18 @@ XMT_3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
 XMT_4 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
 
 * Input pair, INN on the XA side and INP on the XB side
-XM1L_1 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM1L_2 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM1L_3 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM1L_4 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM1L_5 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM1L_6 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM1L_7 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM1L_8 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1L_1 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_2 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_3 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_4 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_5 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_6 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_7 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_8 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_9 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_10 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_11 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM1L_12 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
 XM1U_1 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_2 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_3 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
@@ -68,14 +126,18 @@ XM1U_17 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_18 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_19 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM1U_20 XA INN X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
-XM2L_1 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM2L_2 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM2L_3 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM2L_4 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM2L_5 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM2L_6 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM2L_7 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM2L_8 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2L_1 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_2 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_3 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_4 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_5 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_6 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_7 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_8 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_9 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_10 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_11 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
+XM2L_12 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=3
 XM2U_1 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM2U_2 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM2U_3 XB INP X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5

@@ -22,8 +22,12 @@ namespace eval ::nakprim::sizing {
     # and by its length. An upper device is set by its ratio m to the lower one. Area
     # rules apply to the lower devices, which set each composite's current.
     variable groups {
-        reference    {type n current 100e-9 devices {MB0 MB1}
+        reference    {type n current 100e-9 devices {MB0}
                       lower {density 2 l 4 w 4} upper {ratio 8 l 1 w 4}}
+        replica_tail {type n current 100e-9 devices {MR}
+                      single {density 1.75 l 4 w 3.5}}
+        replica_pair {type n current 50e-9 devices {MR1 MR2}
+                      lower {density 80 l 1 w 5} upper {ratio 5 l 0.5 w 5}}
         pmos_bias    {type p current 100e-9 devices {MB2}
                       lower {density 8 l 6 w 12} upper {ratio 5 l 1.2 w 12}}
         cascode_sink {type n current 50e-9 devices {MB3}
@@ -32,8 +36,8 @@ namespace eval ::nakprim::sizing {
                       lower {density 4.2 l 10 w 10.5} upper {ratio 5 l 1 w 10.5}}
         tail         {type n current 200e-9 devices {MT}
                       single {density 1.75 l 4 w 3.5}}
-        input_pair   {type n current 100e-9 devices {M1 M2} area 40
-                      lower {density 40 l 1 w 5} upper {ratio 5 l 0.5 w 5}}
+        input_pair   {type n current 100e-9 devices {M1 M2} area 360
+                      lower {density 40 l 3 w 10} upper {ratio 5 l 0.5 w 5}}
         fold_sources {type p current 240e-9 devices {M3 M4} area 480
                       lower {density 8 l 5 w 12} upper {ratio 5 l 1 w 12}}
         cascodes     {type p current 140e-9 devices {M5 M6}
@@ -65,6 +69,19 @@ namespace eval ::nakprim::sizing {
     # The fold sources' lower devices shorten to 5 um rather than widen, because fingers
     # over 12 um wide take another contact column and their cell's .mag passes 50 KB.
     # Their area rule is therefore 480 um2, which keeps the offset budget under 2 mV.
+
+    # Replica and input pair of the CMRR mend
+    # The PMOS bias VBP is set by a replica of the tail and the input pair, so that a
+    # common-mode step moves the fold sources' current by the same share as the tail's,
+    # and the unequal currents of the fold sources and mirror under mismatch no longer
+    # turn it into a differential error (The op-amp under mismatch, section The mend).
+    # The replica halves are the first input pair's devices at half its current. With
+    # the longer lower devices of the input pair, that keeps R within a few millivolts
+    # of TAIL, so that MR leaves saturation no earlier than MT at the window's low edge.
+    # The input pair's lower devices have nine times their first area, which lowers the
+    # rest of the common-mode error, from the pair's own output conductance, under
+    # mismatch. Their upper devices keep their size, since a wider drain at XA and XB
+    # cost 15 degrees of phase margin on the schematic.
 
     # Compensation
     # CC1 takes two elevenths of the MiM units and CC2 the rest, in 10.2 um units. With

@@ -10,7 +10,7 @@ namespace eval ::nakprim::sizing {
     variable outputs [dict create]
 
     # Devices whose drain voltage moves with the common mode
-    variable window_devices {MT n M1U n M2U n M9U n M10U p}
+    variable window_devices {MT n MR n M1U n M2U n MR1U n MR2U n M9U n M10U p}
 }
 
 proc ::nakprim::sizing::library {} {

@@ -77,7 +77,7 @@ namespace eval ::nakprim::kit {
     dict set rules ring.contact_pitch  6.00  ;# tap contact pitch along the ring
     dict set rules row.contact_pitch   6.00  ;# diffusion contact pitch along a finger
     dict set rules gate.level_pitch    0.54  ;# gate contact levels below a row, pad to pad at poly spacing
-    dict set rules gate.column_pitch   0.50  ;# gate pin columns left of the rows
+    dict set rules gate.column_pitch   1.20  ;# gate pin columns left of the rows, wide enough for a via stack to metal3 on each
     dict set rules via.step            0.10  ;# search step for a metal2 stub's place
     dict set rules rail.width          0.32  ;# metal1 rail under the rows, a via and its overlap
     dict set rules row.gap             0.30  ;# room between rows side by side, beyond their gate pins
