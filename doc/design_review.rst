@@ -308,12 +308,16 @@ misses and the reviewer's findings, with the run that covers each.
        ss_passive_low, -40 C, 0.81 V, 27 of 40, least 55.4 dB. PSRR, a stretch
        row, is under 70 dB in 5 and 18 samples.
      - serious
-     - Not mended. The specification's row is judged without mismatch and holds
-       with 94.1 dB at least. The estimate 2 g_m r_T / e with the loads' current
-       mismatch gives 70.6 dB against a mean of 71.0 dB at tt. A composite or
-       longer tail would raise r_T, at the cost of the common-mode window at 0.81 V.
-     - ``make mc BENCH=ac N=40 CORNER=tt``, and *The op-amp under mismatch*,
-       section Common-mode and supply rejection. This answers row 13.7.
+     - Mended at tt. The estimate 2 g_m r_T / (a_T e), read from each sample's own
+       operating point, is within 4 dB of the simulated CMRR in the samples where
+       e is over 3 %. A replica of the tail and the input pair now sets VBP, so
+       the fold sources follow the tail's current, and the input pair's lower
+       devices have nine times their area. The design row ``cmrr_mismatch`` holds
+       all 40 samples at tt after extraction, least 70.92 dB and mean 82.68 dB
+       (58.14 and 71.02 dB before). Rows 22.1 to 22.3 give what the mend leaves.
+     - ``signoff run signoff/opamp.toml`` (row ``cmrr_mismatch``),
+       ``tclsh doc/studies/cmrr_mc.tcl -samples 40``, and *The op-amp under
+       mismatch*, section Common-mode and supply rejection. This answers row 13.7.
    * - 14.5
      - Under mismatch at the least-margin point the phase margin's spread leans
        towards low values (skewness -1.03), with a least of 63.45 degrees.
@@ -377,9 +381,57 @@ misses and the reviewer's findings, with the run that covers each.
        needs no difference. The common-mode range holds up to the supply at all
        72 points.
      - The range bench's runs in ``make datasheet``.
+   * - 22.1
+     - At sf, -40 C, 0.81 V, VBP sits at 0.155 V, under the tail node at 0.18 V.
+       The replica halves then have 7 mV across them, R is held under VBP and no
+       longer follows the common mode, and the tracking is lost. On the schematic
+       the least CMRR over 40 samples there is 63.35 dB, with 11 samples under
+       70 dB (61.6 dB least before the mend).
+     - serious
+     - Not mended. The design row judges tt, where the mend holds. A tail
+       regulated by its replica held sf, -40 C, 0.81 V but lost the tracking at
+       sf, 85 C, 0.81 V, where the replica tail's gate sits only 22 mV above R
+       (*CMRR attempts*). A level shift between the replica's drain and the tail's
+       gate would answer both, and has not been built.
+     - ``tclsh doc/studies/cmrr_mc.tcl -samples 40 -corner sf -temp -40 -vdd 0.81``
+       on the extracted op-amp, and the review's own decks, which are not kept in
+       the project.
+   * - 22.2
+     - The replica halves MR1 and MR2 keep less than V_X + 4 kT/q across them at
+       sf, 85 C (0.107 V against 0.167 V), ss, -40 C (0.076 V against 0.101 V)
+       and sf, -40 C, all at 0.81 V.
+     - serious
+     - Not mended. The common-mode window at 0.81 V leaves them out of its rule,
+       since the op-amp keeps its gain when they lose their headroom. The CMRR
+       holds 70 dB over 40 samples at the first two points on the schematic, and
+       row 22.1 gives the third.
+     - ``make sizing``, the headroom table of the sizing report.
+   * - 22.3
+     - Below the common-mode window the replica cuts VBP. With the input at 0 V
+       the fold sources and the output load are off. An input that steps to
+       0.30 V after the supply was still about 290 mV low 200 us later at every
+       process at -40 C and 0.81 V, where the op-amp before the mend settled
+       within 1.6 mV at tt, ff and sf. A step to 0.55 V settled in 62.5 us
+       against 20.5 us.
+     - serious
+     - Not mended. Nothing stays stuck, and the membrane of the neuron swings
+       from 0.48 to 0.63 V, inside the window. The neuron's start-up must be run
+       with this op-amp.
+     - The review's own start-up decks, which are not kept in the project.
+   * - 22.4
+     - PSRR, a stretch row, falls to 70.78 dB at fs, -40 C, 0.81 V on the
+       schematic with the replica (72.12 dB before).
+     - minor
+     - It holds after extraction with 71.39 dB.
+     - ``signoff run signoff/opamp.toml``, stretch row ``psrr``.
 
 The reviewer found no second stable state, no start-up failure at any corner,
 temperature or supply with the supply ramped over 1 us to 1 ms, and a common-mode
 window at 0.81 V no narrower than before (30 mV at fs, -40 C). With 120 fF added
 at N1 the model kept 55.0 degrees of phase margin, where the first design fell to
 32 degrees.
+
+The review of the CMRR mend, which gave rows 22.1 to 22.4, also found the common-mode window at 0.81 V held with
+50 mV at fs, -40 C (30 mV before), the follower within 2 mV of its input from
+0.30 V up at 0.81 V at every process and temperature, no extra loop through the
+replica, and VBP held within 90 mV on a follower step from 0.35 to 0.75 V.

@@ -485,13 +485,15 @@ proc ::nakprim::sizing::report_text {results bench slope per_square unit_capacit
 
     append text "\n## Common-mode window of the follower at 0.81 V\n\n"
     append text "The window is the run of common-mode voltages around [format_value $common_mode] V, in 10 mV steps from 0.30 to 0.80 V, where the loop gain at 1 Hz is at least 80 dB "
-    append text "and the devices whose drain voltage moves with the common mode keep 4 kT/q across them: the tail MT, the upper devices of the input pair and of the output stage. "
+    append text "and the devices whose drain voltage moves with the common mode keep 4 kT/q across them: the tail MT and the replica tail MR, the upper devices of the input pair and of the output stage. "
+    append text "The replica halves MR1 and MR2 are left out, since the op-amp keeps its gain when they lose their headroom and only the replica's tracking of the tail is lost. The headroom table below gives them. "
     append text "The common mode must sit at least 25 mV inside it. The last two columns give what ends the window at the first point outside each edge.\n\n"
     append text [table {corner "temperature (C)" "low edge (V)" "high edge (V)" "inside (mV)" "25 mV held" "below the low edge" "above the high edge"} $window_rows]
     append text "\nThe narrowest margin is [format %.0f [lindex $narrowest 0]] mV, at [lindex $narrowest 1].\n\n"
 
     append text "## Headroom\n\n"
-    append text "A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-connected devices are saturated by their connection.\n\n"
+    append text "A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-connected devices are saturated by their connection. "
+    append text "A device that is short of it is marked so and stays in the table.\n\n"
     append text [table {point device "across (V)" "needed (V)" verdict} $headroom_rows]
     append text "\nThe least margin is [format %.0f [expr {[lindex $tightest 0]*1000}]] mV, for [lindex $tightest 1].\n\n"
 

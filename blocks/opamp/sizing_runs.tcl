@@ -10,7 +10,10 @@ namespace eval ::nakprim::sizing {
     variable outputs [dict create]
 
     # Devices whose drain voltage moves with the common mode
-    variable window_devices {MT n MR n M1U n M2U n MR1U n MR2U n M9U n M10U p}
+    # The replica halves MR1 and MR2 are left out. When they lose their headroom the
+    # op-amp keeps its gain, and only the replica's tracking of the tail is lost, which
+    # the headroom table shows.
+    variable window_devices {MT n MR n M1U n M2U n M9U n M10U p}
 }
 
 proc ::nakprim::sizing::library {} {

@@ -26,16 +26,17 @@ namespace eval ::nakprim::cmrr {
 }
 
 proc ::nakprim::cmrr::usage {} {
-    error "usage: tclsh doc/studies/cmrr_mc.tcl -samples N ?-workers W? ?-corner C? ?-build FOLDER? ?-report FILE?"
+    error "usage: tclsh doc/studies/cmrr_mc.tcl -samples N ?-workers W? ?-corner C? ?-temp T -vdd V? ?-build FOLDER? ?-report FILE?"
 }
 
 proc ::nakprim::cmrr::options {arguments} {
     if {[llength $arguments] % 2} {
         usage
     }
-    set options [dict create -workers 2 -corner tt -build build/cmrr -report ""]
+    set options [dict create -workers 2 -corner tt -build build/cmrr -report "" \
+        -temp [dict get $::nakprim::mc::nominal temp] -vdd [dict get $::nakprim::mc::nominal vdd]]
     foreach {key value} $arguments {
-        if {$key ni {-samples -workers -corner -build -report}} {
+        if {$key ni {-samples -workers -corner -temp -vdd -build -report}} {
             usage
         }
         dict set options $key $value
@@ -47,7 +48,14 @@ proc ::nakprim::cmrr::options {arguments} {
     if {![regexp {^[A-Za-z]\w*$} $corner]} {
         error "cmrr: -corner C must be a corner's name, not '$corner'"
     }
+    foreach key {-temp -vdd} {
+        set value [dict get $options $key]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "cmrr: $key must be a number, not '$value'"
+        }
+    }
     dict create samples [::nakprim::mc::count [dict get $options -samples] "-samples N" 1] \
+        temp [dict get $options -temp] vdd [dict get $options -vdd] \
         workers [::nakprim::mc::count [dict get $options -workers] "-workers W" 1] \
         corner $corner build [dict get $options -build] report [dict get $options -report]
 }
@@ -262,7 +270,7 @@ proc ::nakprim::cmrr::estimate {figures} {
         set tracked [expr {[dict get $replica gds]*[dict get $figures replica_cm]/[dict get $replica id]}]
     }
     set net [expr {abs($step - $tracked)}]
-    if {$imbalance <= 0 || $net <= 0} {
+    if {$imbalance <= 0 || $net <= 1e-9*$step} {
         error "cmrr: the estimate has no common-mode error to divide by"
     }
     set ratio [expr {$gm/($current*$net*$imbalance/2)}]
@@ -343,8 +351,8 @@ proc ::nakprim::cmrr::main {args} {
     set out [file join $build runs]
     set samples [dict get $options samples]
     set corner [dict get $options corner]
-    set temp [dict get $::nakprim::mc::nominal temp]
-    set vdd [dict get $::nakprim::mc::nominal vdd]
+    set temp [dict get $options temp]
+    set vdd [dict get $options vdd]
 
     file delete -force $build
     file mkdir $build
@@ -400,7 +408,7 @@ proc ::nakprim::cmrr::main {args} {
     }
     set results [dict create {*}[lsort -integer -stride 2 -index 0 $results]]
 
-    set run "Run: `tclsh doc/studies/cmrr_mc.tcl -samples $samples -corner $corner` ($corner, $temp C, $vdd V) at [::nakprim::crossings::commit], signoff [string trim [exec signoff --version]]."
+    set run "Run: `tclsh doc/studies/cmrr_mc.tcl -samples $samples -corner $corner -temp $temp -vdd $vdd` at [::nakprim::crossings::commit], signoff [string trim [exec signoff --version]]."
     set text [report $results $run]
     set path [expr {[dict get $options report] ne "" ? [dict get $options report] : [file join $build cmrr_samples.md]}]
     set handle [open $path w]

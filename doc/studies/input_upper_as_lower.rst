@@ -22,6 +22,13 @@ table *Fault input_upper_as_lower against stronger first stages* was generated
 again on the mended netlist.
 The conclusion is unchanged.
 
+The CMRR mend (*The op-amp under mismatch*, section The mend) made the lower
+devices 12 fingers of 10/3 um, so the fault now gives the upper devices that
+long channel. It raises the gain instead: on the schematic the least gain at
+1 Hz is 100.1 dB with the fault against 97.5 dB without it, both at fs, -40 C
+and 0.81 V (*Sizing of nakprim_opamp*, section "Planted fault
+input_upper_as_lower"). The fault still passes the 80 dB row.
+
 Why the folded stage hides it
 -----------------------------
 

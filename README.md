@@ -49,15 +49,18 @@ GDS is written with Magic's default contact output, cut by cut. Diffusion and ta
 
 ## Op-amp
 
-`nakprim_opamp` is the two-stage op-amp of the plan: an NMOS composite input pair folded into PMOS composite fold sources and PMOS cascodes, an NMOS composite mirror that gives the first-stage output N1, and a composite output stage of 550 nA. The fold sources carry 240 nA each, so the cascodes and the mirror carry 140 nA. CC1 returns from OUT to the fold node XB and CC2 to the internal node XM of the mirror's output device. The bias reference takes 100 nA at IBIAS, and every branch is a copy of it. The schematic is `blocks/opamp/nakprim_opamp.spice`. Each primitive cell passes DRC, LVS and extraction alone, and the top cell `nakprim_opamp` places and routes them.
+`nakprim_opamp` is the two-stage op-amp of the plan: an NMOS composite input pair folded into PMOS composite fold sources and PMOS cascodes, an NMOS composite mirror that gives the first-stage output N1, and a composite output stage of 550 nA. The fold sources carry 240 nA each, so the cascodes and the mirror carry 140 nA. CC1 returns from OUT to the fold node XB and CC2 to the internal node XM of the mirror's output device. The bias reference takes 100 nA at IBIAS, and every branch is a copy of it. The PMOS bias VBP is set by a replica of the tail and the input pair, MR under the halves MR1 and MR2, whose gates are at INN and INP. A common-mode step moves the replica's current as it moves the tail's, so the fold sources and the output load follow the tail, and under mismatch the step no longer turns into a differential error at N1 (see Mismatch). The schematic is `blocks/opamp/nakprim_opamp.spice`. Each primitive cell passes DRC, LVS and extraction alone, and the top cell `nakprim_opamp` places and routes them.
 
 | cell | primitive | devices | area (um2) |
 |---|---|---|---|
-| `opamp_bias_n` | current mirror, interdigitated | MB0 (diode at IBIAS), MB1 | 373 |
+| `opamp_bias_n` | current mirror, interdigitated | MB0 (diode at IBIAS), MR (replica tail) | 351 |
 | `opamp_bias_p` | composite pair, diode | MB2 at VBP | 1172 |
 | `opamp_bias_cascode` | composite pair, diode | MB4 at VBPC | 911 |
 | `opamp_tail` | current mirror, outputs only | MT, MB3 | 283 |
-| `opamp_input_pair` | centroid pair | M1, M2 | 782 |
+| `opamp_input_pair` | centroid pair | upper devices of M1 and M2 | 497 |
+| `opamp_input_lower` | centroid pair | lower devices of M1 and M2 | 1183 |
+| `opamp_replica_inn` | composite pair | MR1, gate at INN | 291 |
+| `opamp_replica_inp` | composite pair | MR2, gate at INP | 291 |
 | `opamp_fold_sources` | centroid pair | M3, M4 | 2973 |
 | `opamp_cascodes` | centroid pair | M5, M6 | 539 |
 | `opamp_mirror` | current mirror, interdigitated | M7 (diode at MD), M8 | 1481 |
@@ -65,7 +68,7 @@ GDS is written with Magic's default contact output, cut by cut. Diffusion and ta
 | `opamp_output_load` | composite pair | M10 | 4456 |
 | `opamp_compensation` | MiM array, 3 x 5 with a ring of dummies | CC1 (2 units), CC2 (9 units) | 4794 |
 
-The areas are those that `signoff run signoff/primitives.toml` reports. MB3 and the upper device of MB4 are drawn as two fingers of half the schematic's width, which LVS merges, so that both row ends are sources. The mirror's lower devices have one unit of two fingers each, which can't be made common-centroid, so the mirror is interdigitated.
+The areas are those that `signoff run signoff/primitives.toml` reports. The input pair's lower devices, 12 fingers of 10/3 um a side, have a cell of their own, since with the upper devices in one cell its layout passed 50 KB. MB3 and the upper device of MB4 are drawn as two fingers of half the schematic's width, which LVS merges, so that both row ends are sources. The mirror's lower devices have one unit of two fingers each, which can't be made common-centroid, so the mirror is interdigitated.
 
 | port | meaning |
 |---|---|
@@ -76,9 +79,9 @@ The areas are those that `signoff run signoff/primitives.toml` reports. MB3 and 
 
 ### Layout
 
-`blocks/opamp/layout.tcl` assembles the op-amp inside Magic from the placement and routing in `blocks/opamp/placement.tcl`, a Tcl dict. The top cell holds the eleven primitive cells as instances and is never flattened. Its own shapes are the routing, drawn by the routing part of the package, `nakprim/route.tcl`, from the rule values of the kit file.
+`blocks/opamp/layout.tcl` assembles the op-amp inside Magic from the placement and routing in `blocks/opamp/placement.tcl`, a Tcl dict. The top cell holds the fourteen primitive cells as instances and is never flattened. Its own shapes are the routing, drawn by the routing part of the package, `nakprim/route.tcl`, from the rule values of the kit file.
 
-The cells sit in five rows. The three upper rows hold the PMOS cells, with the output load on top, the fold sources below it and the cascodes with the PMOS bias cells below those. The two lower rows hold the NMOS cells, with the input pair between the NMOS bias reference and the tail, and the output driver beside the mirror's output side, which keeps N1 short. The input pair, the fold sources and the mirror are centred on one axis. The compensation array hangs right of the tail and the output driver, beside the first stage and next to the second, upside down so that the spine of CC1's top plates faces the channel where XB runs. Its ring joins VSS through a bridge to the tail, which it faces whatever its height.
+The cells sit in six rows. The three upper rows hold the PMOS cells, with the output load on top, the fold sources below it and the cascodes with the PMOS bias cells below those. The three lower rows hold the NMOS cells. The first has the input pair's upper devices between the NMOS bias reference and the tail, with the replica halves beyond the tail, the second the input pair's lower devices, and the third the mirror with the output driver beside its output side, which keeps N1 short. The input pair, its lower devices, the fold sources and the mirror are centred on one axis. The compensation array hangs right of the input pair's lower devices and the output driver, beside the first stage and next to the second, upside down so that the spine of CC1's top plates faces the channel where XB runs. Its ring joins VSS through a bridge to the output driver.
 
 Below each row runs a channel with one metal2 track for each net that passes. A net leaves a pin through a via stack to metal3, or to metal4 at a MiM top plate, runs on that metal straight to its track, and climbs from channel to channel on a metal3 riser. Every wire is straight, and the via stacks hold each via with the overlap of its rules on every metal they cross. The router refuses a wire under its layer's minimum width, a pin that the cell doesn't have, and a pin with no room for a via stack clear of the cell's other metal. It then checks the spacing of every wire against the other nets and against the cells' own metal2 to metal4, and the build fails on any finding. VDD and VSS join the guard rings directly, through metal1 straps across the channels and metal1 bridges between cells side by side, with the n-well filled between PMOS cells. There is one substrate net, VSS.
 
@@ -291,6 +294,23 @@ The bare ring samples can't pass signoff's LVS, which refuses a cell with no dev
 `signoff/opamp.toml` judges `nakprim_opamp` from `build/mag/nakprim_opamp.mag`, with its subcells read from `build/mag`, in DRC, LVS, extraction and LEF, and runs the benches on the extracted netlist. That netlist is signoff's own R+C extraction, written by `signoff extract`, with the wiring resistors and capacitors within VDD and VSS dropped by `scripts/join_supplies.tcl` and the rest split into files under 50 KB by `scripts/split_netlist.tcl` (see Views). The supplies' 4,900 or so such elements made each ac run about five times slower, which would have taken CI past its hour. `doc/studies/supply_wiring.tcl` runs the ac bench on both netlists at ss, -40 C and 0.81 V and writes *The ac bench with and without the supplies' wiring*, where every figure agrees within 0.3 %. The study needs a built extraction and is not part of `make test`. Signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
 
 Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units of CC1 and CC2 to a tenth of their area and must fail the phase margin. `mirror_short_lvs` and `mirror_short_gain` take the mirror's output pin N1 onto the route of MD and must fail LVS and the DC gain. signoff simulates a project's own extraction only when it matches the schematic, which a short never does, so the build of `mirror_short_gain` drops the extracted path from the configuration in the fault's copy, and its row runs on signoff's own extraction. That copy also sets the parasitics to capacitance alone. With the resistors of the supply wiring, an ac run of the faulted layout took 65 s at tt, 85 C and 0.99 V against 4 s without them, and the fault took CI past 45 minutes by itself. The short takes the loop gain at 1 Hz to -95 dB with the resistors and -89 dB without, far under the row's 80 dB either way. `input_upper_as_lower` makes the input pair's upper devices equal to the lower ones and is meant to fail the DC gain, but it does not (see Results after extraction). `tests/faults.test` checks that every patch still applies to the tree without fuzz.
+
+### Open items
+
+`signoff/pending` lists every row that is not met yet, with its reason, and `.ci/run` prints it at the end. Rows of the locked list under `../shared/lock` may be dropped or narrowed here but not added to, except rows whose reason starts with 'tool:'. A row is dropped once nothing fails under it. The rows fall into these groups.
+
+| group | keys | what it stands for |
+|---|---|---|
+| primitive library | `primitives:lvs:ring_*` | the bare ring samples, which signoff's LVS can't judge ('tool:' rows) |
+| op-amp | `opamp:faults:*` | a planted fault that its row does not catch |
+| stretch rows | `nakprim:stretch:*` | a stretch row of the specification that is measured and missed, with its worst figure |
+| targets | `nakprim:target:*` | a target of our own that analysis and three recorded attempts showed out of reach, with the best figure and where the attempts are written |
+| neuron | `lif:*`, `nakprim:lif:*` | the next release's leaky integrate-and-fire neuron, whose specification `signoff/lif.limits.toml` is locked, and each of its parts, faults, views and studies |
+| synapse | `dpi:*`, `nakprim:dpi:*` | the differential-pair-integrator synapse, whose specification is locked only once a topology is shown to hold its rows |
+| SG13G2 | `primitives_sg13g2:*`, `nakprim:sg13g2:*` | the primitive set on SG13G2, with its locked specification `signoff/primitives_sg13g2.limits.toml`, its kit file and two rules that we measure ourselves |
+| next release | `nakprim:next:*` | the three blocks above as a whole |
+
+The design row `cmrr_mismatch` of `signoff/opamp.toml` (see Mismatch) is met, so its locked row `opamp:spec:cmrr_mismatch` is not listed.
 
 ## Layout of the repository
 

@@ -19,32 +19,35 @@ Each device is written as fingers of the size shown. IC is the inversion coeffic
 |---|---|---|---|---|---|---|---|---|---|
 | MB0L | n | 4 | 4 | 2 | 0.062 | 2.91 | 2.47 | 100 | 100.0 |
 | MB0U | n | 4 | 1 | 4 | 0.0078 | 2.91 | 2.77 | 100 | 100.0 |
-| MB1L | n | 4 | 4 | 2 | 0.062 | 2.91 | 2.51 | 100 | 101 |
-| MB1U | n | 4 | 1 | 4 | 0.0078 | 2.91 | 2.81 | 100 | 101 |
-| MB2L | p | 12 | 6 | 4 | 0.062 | 2.28 | 1.93 | 100 | 101 |
-| MB2U | p | 12 | 1.2 | 4 | 0.012 | 2.28 | 2.23 | 100 | 101 |
+| MR | n | 3.5 | 4 | 2 | 0.071 | 2.91 | 2.59 | 100 | 102 |
+| MR1L | n | 5 | 1 | 8 | 0.0016 | 1.45 | 1.50 | 50.0 | 51.0 |
+| MR1U | n | 5 | 0.5 | 20 | 0.00031 | 1.45 | 1.47 | 50.0 | 51.0 |
+| MR2L | n | 5 | 1 | 8 | 0.0016 | 1.45 | 1.50 | 50.0 | 51.0 |
+| MR2U | n | 5 | 0.5 | 20 | 0.00031 | 1.45 | 1.47 | 50.0 | 51.0 |
+| MB2L | p | 12 | 6 | 4 | 0.062 | 2.28 | 1.94 | 100 | 102 |
+| MB2U | p | 12 | 1.2 | 4 | 0.012 | 2.28 | 2.24 | 100 | 102 |
 | MB3 | n | 3.5 | 4 | 1 | 0.071 | 1.45 | 1.36 | 50.0 | 54.0 |
 | MB4L | p | 10.5 | 10 | 2 | 0.12 | 1.14 | 0.982 | 50.0 | 54.0 |
 | MB4U | p | 10.5 | 1 | 1 | 0.024 | 1.14 | 1.10 | 50.0 | 54.0 |
-| MT | n | 3.5 | 4 | 4 | 0.071 | 5.81 | 5.16 | 200 | 203 |
-| M1L | n | 5 | 1 | 8 | 0.0031 | 2.91 | 2.93 | 100 | 101 |
-| M1U | n | 5 | 0.5 | 20 | 0.00062 | 2.91 | 2.91 | 100 | 101 |
-| M2L | n | 5 | 1 | 8 | 0.0031 | 2.91 | 2.93 | 100 | 101 |
-| M2U | n | 5 | 0.5 | 20 | 0.00062 | 2.91 | 2.91 | 100 | 101 |
-| M3L | p | 12 | 5 | 8 | 0.062 | 5.48 | 4.79 | 240 | 253 |
-| M3U | p | 12 | 1 | 8 | 0.012 | 5.48 | 5.40 | 240 | 253 |
-| M4L | p | 12 | 5 | 8 | 0.062 | 5.48 | 4.79 | 240 | 253 |
-| M4U | p | 12 | 1 | 8 | 0.012 | 5.48 | 5.40 | 240 | 253 |
-| M5 | p | 12 | 0.5 | 12 | 0.0024 | 3.20 | 3.85 | 140 | 151 |
-| M6 | p | 12 | 0.5 | 12 | 0.0024 | 3.20 | 3.85 | 140 | 151 |
-| M7L | n | 3 | 15 | 2 | 0.43 | 4.07 | 3.13 | 140 | 151 |
-| M7U | n | 7.5 | 1.5 | 8 | 0.0043 | 4.07 | 4.42 | 140 | 151 |
-| M8L | n | 3 | 15 | 2 | 0.43 | 4.07 | 3.13 | 140 | 151 |
-| M8U | n | 7.5 | 1.5 | 8 | 0.0043 | 4.07 | 4.42 | 140 | 151 |
-| M9L | n | 2.5 | 1 | 2 | 0.14 | 16.0 | 12.7 | 550 | 556 |
-| M9U | n | 2.5 | 0.5 | 12 | 0.011 | 16.0 | 14.3 | 550 | 556 |
-| M10L | p | 12 | 6 | 22 | 0.062 | 12.6 | 10.6 | 550 | 556 |
-| M10U | p | 12 | 1.2 | 22 | 0.012 | 12.6 | 12.2 | 550 | 556 |
+| MT | n | 3.5 | 4 | 4 | 0.071 | 5.81 | 5.18 | 200 | 204 |
+| M1L | n | 10 | 3 | 12 | 0.0031 | 2.91 | 3.03 | 100 | 102 |
+| M1U | n | 5 | 0.5 | 20 | 0.00062 | 2.91 | 2.92 | 100 | 102 |
+| M2L | n | 10 | 3 | 12 | 0.0031 | 2.91 | 3.03 | 100 | 102 |
+| M2U | n | 5 | 0.5 | 20 | 0.00062 | 2.91 | 2.92 | 100 | 102 |
+| M3L | p | 12 | 5 | 8 | 0.062 | 5.48 | 4.82 | 240 | 255 |
+| M3U | p | 12 | 1 | 8 | 0.012 | 5.48 | 5.44 | 240 | 255 |
+| M4L | p | 12 | 5 | 8 | 0.062 | 5.48 | 4.82 | 240 | 255 |
+| M4U | p | 12 | 1 | 8 | 0.012 | 5.48 | 5.44 | 240 | 255 |
+| M5 | p | 12 | 0.5 | 12 | 0.0024 | 3.20 | 3.89 | 140 | 153 |
+| M6 | p | 12 | 0.5 | 12 | 0.0024 | 3.20 | 3.89 | 140 | 153 |
+| M7L | n | 3 | 15 | 2 | 0.43 | 4.07 | 3.16 | 140 | 153 |
+| M7U | n | 7.5 | 1.5 | 8 | 0.0043 | 4.07 | 4.47 | 140 | 153 |
+| M8L | n | 3 | 15 | 2 | 0.43 | 4.07 | 3.16 | 140 | 153 |
+| M8U | n | 7.5 | 1.5 | 8 | 0.0043 | 4.07 | 4.47 | 140 | 153 |
+| M9L | n | 2.5 | 1 | 2 | 0.14 | 16.0 | 12.8 | 550 | 561 |
+| M9U | n | 2.5 | 0.5 | 12 | 0.011 | 16.0 | 14.4 | 550 | 561 |
+| M10L | p | 12 | 6 | 22 | 0.062 | 12.6 | 10.7 | 550 | 560 |
+| M10U | p | 12 | 1.2 | 22 | 0.012 | 12.6 | 12.3 | 550 | 561 |
 
 The compensation takes 2 units for CC1 and 9 for CC2. Of the current through CC2, a share of 0.99 reaches N1, the rest flowing into the drain of M8L, so the effective capacitance is 2.33 pF for a hand g_m1 of 2.91 uS. The zero of CC2 lifts the loop gain near the crossing, and the units are the most whose crossing, by the hand form, still meets the least target of 210 kHz.
 
@@ -55,9 +58,10 @@ Each composite runs alone at its design current with 0.300 V across it. The hand
 | group | m | V_X hand (V) | V_X sim (V) | r_out eq. 4 (MOhm) | r_out sim (MOhm) | gain eq. 6 (dB) | gain sim (dB) |
 |---|---|---|---|---|---|---|---|
 | reference | 8.00 | 0.0756 | 0.0420 | 98.8 | 98.7 | 48.0 | 48.0 |
+| replica_pair | 5.00 | 0.0617 | 0.0354 | 157 | 157 | 47.0 | 47.0 |
 | pmos_bias | 5.00 | 0.0785 | 0.0724 | 202 | 202 | 51.8 | 51.8 |
 | cascode_bias | 5.00 | 0.0785 | 0.0821 | 451 | 451 | 52.4 | 52.4 |
-| input_pair | 5.00 | 0.0617 | 0.0351 | 76.8 | 76.7 | 46.7 | 46.7 |
+| input_pair | 5.00 | 0.0617 | 0.0171 | 38.3 | 38.3 | 40.7 | 40.7 |
 | fold_sources | 5.00 | 0.0785 | 0.0757 | 70.6 | 70.5 | 50.3 | 50.3 |
 | mirror | 100 | 0.159 | 0.130 | 1179 | 1168 | 70.8 | 70.8 |
 | driver | 12.0 | 0.0883 | 0.0625 | 30.9 | 30.9 | 51.9 | 51.9 |
@@ -69,13 +73,16 @@ Early voltages I_D/g_ds of each device alone, saturated at 0.3 V:
 |---|---|---|---|
 | reference lower | n | 4 | 4.45 |
 | reference upper | n | 1 | 2.17 |
+| replica_tail | n | 4 | 4.47 |
+| replica_pair lower | n | 1 | 2.16 |
+| replica_pair upper | n | 0.5 | 2.15 |
 | pmos_bias lower | p | 6 | 10.2 |
 | pmos_bias upper | p | 1.2 | 2.04 |
 | cascode_sink | n | 4 | 4.47 |
 | cascode_bias lower | p | 10 | 14.7 |
 | cascode_bias upper | p | 1 | 1.77 |
 | tail | n | 4 | 4.47 |
-| input_pair lower | n | 1 | 2.17 |
+| input_pair lower | n | 3 | 4.17 |
 | input_pair upper | n | 0.5 | 2.15 |
 | fold_sources lower | p | 5 | 8.47 |
 | fold_sources upper | p | 1 | 1.73 |
@@ -93,26 +100,26 @@ The simulated column comes from the op-amp schematic. DC gain, unity-gain freque
 
 | figure | hand form | hand | simulated |
 |---|---|---|---|
-| first-stage gain (dB) | g_m1 (R_up \|\| R_mirror), eqs. 10 to 12 | 62.8 | 59.9 |
+| first-stage gain (dB) | g_m1 (R_up \|\| R_mirror), eqs. 10 to 12 | 60.7 | 58.5 |
 | second-stage gain (dB) | g_m9 (R_9 \|\| R_10), eqs. 13 and 14 | 48.6 | 49.0 |
-| DC gain at 10 mHz (dB) | eq. 15 | 111.4 | 108.9 |
-| DC gain as the bench reads it, at 1 Hz (dB) | eq. 15 and the dominant pole | 104.8 | 104.1 |
-| unity-gain frequency (kHz) | g_m1 / 2 pi C_eff, lifted by the zero of CC2 | 221 | 227 |
-| dominant pole (Hz) | eq. 17 with C_C (1 + A_2) at N1 | 0.530 | 0.707 |
-| mirror pole (kHz) | eq. 16, g_m7 / 2 pi C_MD | 315 | not simulated alone |
+| DC gain at 10 mHz (dB) | eq. 15 | 109.3 | 107.5 |
+| DC gain as the bench reads it, at 1 Hz (dB) | eq. 15 and the dominant pole | 104.3 | 103.7 |
+| unity-gain frequency (kHz) | g_m1 / 2 pi C_eff, lifted by the zero of CC2 | 221 | 228 |
+| dominant pole (Hz) | eq. 17 with C_C (1 + A_2) at N1 | 0.681 | 0.839 |
+| mirror pole (kHz) | eq. 16, g_m7 / 2 pi C_MD | 314 | not simulated alone |
 | output pole, uncompensated (kHz) | eq. 18 | 0.766 | not simulated alone |
 | non-dominant pair (kHz) | sqrt(g_m9 g_mc / C_N1 C_L) / 2 pi | 1718 | not simulated alone |
 | zero of CC1 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 2010 | not simulated alone |
 | zero of CC2 (kHz) | eq. 9 with g_mc = I/(kT/q), C_vx taken as zero | 447 | not simulated alone |
-| phase margin (deg) | 90 - pair + zero of CC1 - mirror doublet | 73.2 | 90.2 |
-| supply current (uA) | sum of the branches, 1.28 | 1.28 | 1.32 |
-| offset sigma (mV) | parts under mismatch, below | 1.66 | 1.52 |
+| phase margin (deg) | 90 - pair + zero of CC1 - mirror doublet | 73.2 | 82.9 |
+| supply current (uA) | sum of the branches, 1.28 | 1.28 | 1.33 |
+| offset sigma (mV) | parts under mismatch, below | 1.59 | 1.52 |
 
-In the first stage, the resistance looking up into N1 is 0.802 GOhm by eq. 12, with the fold sources (70.6 MOhm) and the input pair (76.8 MOhm) at the source of M6, against 1179 MOhm of the mirror below N1.
+In the first stage, the resistance looking up into N1 is 0.543 GOhm by eq. 12, with the fold sources (70.6 MOhm) and the input pair (38.3 MOhm) at the source of M6, against 1179 MOhm of the mirror below N1.
 
-The zeros and the non-dominant poles are not taken out of the simulation one by one. The phase margin is the simulated figure that holds them all. The capacitance at N1 is 74.2 fF of M9 gate, with the drains of M6 and M8U left out, against a bound of 795 fF that keeps the non-dominant pair 2.50 times above the target unity-gain frequency. M9 has 20.0 um2 of gate, and the bound allows 214 um2 at the same capacitance per area.
+The zeros and the non-dominant poles are not taken out of the simulation one by one. The phase margin is the simulated figure that holds them all. The capacitance at N1 is 74.3 fF of M9 gate, with the drains of M6 and M8U left out, against a bound of 795 fF that keeps the non-dominant pair 2.50 times above the target unity-gain frequency. M9 has 20.0 um2 of gate, and the bound allows 214 um2 at the same capacitance per area.
 
-The 40 offset samples have a mean of -0.0606 mV.
+The 40 offset samples have a mean of -0.0769 mV.
 
 ## Offset budget
 
@@ -120,103 +127,109 @@ Each matched group ran as 40 diode-connected copies alone at tt_mm. A pair's dif
 
 | group | input-referred sigma (mV) |
 |---|---|
-| input_pair | 1.01 |
-| fold_sources | 1.04 |
-| mirror | 0.819 |
-| total | 1.66 |
+| input_pair | 0.667 |
+| fold_sources | 1.26 |
+| mirror | 0.713 |
+| total | 1.59 |
 
 ## Common-mode window of the follower at 0.81 V
 
-The window is the run of common-mode voltages around 0.550 V, in 10 mV steps from 0.30 to 0.80 V, where the loop gain at 1 Hz is at least 80 dB and the devices whose drain voltage moves with the common mode keep 4 kT/q across them: the tail MT, the upper devices of the input pair and of the output stage. The common mode must sit at least 25 mV inside it. The last two columns give what ends the window at the first point outside each edge.
+The window is the run of common-mode voltages around 0.550 V, in 10 mV steps from 0.30 to 0.80 V, where the loop gain at 1 Hz is at least 80 dB and the devices whose drain voltage moves with the common mode keep 4 kT/q across them: the tail MT and the replica tail MR, the upper devices of the input pair and of the output stage. The replica halves MR1 and MR2 are left out, since the op-amp keeps its gain when they lose their headroom and only the replica's tracking of the tail is lost. The headroom table below gives them. The common mode must sit at least 25 mV inside it. The last two columns give what ends the window at the first point outside each edge.
 
 | corner | temperature (C) | low edge (V) | high edge (V) | inside (mV) | 25 mV held | below the low edge | above the high edge |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 0.49 | 0.66 | 60 | yes | MT V_DS 0.080 V at 0.48 V | M10U V_DS 0.078 V at 0.67 V |
-| tt | 27 | 0.44 | 0.63 | 80 | yes | MT V_DS 0.103 V at 0.43 V | M10U V_DS 0.102 V at 0.64 V |
-| tt | 85 | 0.39 | 0.61 | 60 | yes | MT V_DS 0.118 V at 0.38 V | M10U V_DS 0.116 V at 0.62 V |
-| ss | -40 | 0.51 | 0.67 | 40 | yes | MT V_DS 0.077 V at 0.50 V | M10U V_DS 0.072 V at 0.68 V |
-| ss | 27 | 0.46 | 0.64 | 90 | yes | MT V_DS 0.101 V at 0.45 V | M10U V_DS 0.095 V at 0.65 V |
-| ss | 85 | 0.42 | 0.61 | 60 | yes | MT V_DS 0.123 V at 0.41 V | M10U V_DS 0.119 V at 0.62 V |
-| ff | -40 | 0.46 | 0.66 | 90 | yes | MT V_DS 0.074 V at 0.45 V | M10U V_DS 0.075 V at 0.67 V |
-| ff | 27 | 0.41 | 0.63 | 80 | yes | MT V_DS 0.098 V at 0.40 V | M10U V_DS 0.099 V at 0.64 V |
-| ff | 85 | 0.37 | 0.60 | 50 | yes | MT V_DS 0.121 V at 0.36 V | M10U V_DS 0.123 V at 0.61 V |
-| sf | -40 | 0.45 | 0.67 | 100 | yes | MT V_DS 0.074 V at 0.44 V | M10U V_DS 0.073 V at 0.68 V |
-| sf | 27 | 0.40 | 0.64 | 90 | yes | MT V_DS 0.097 V at 0.39 V | M10U V_DS 0.097 V at 0.65 V |
-| sf | 85 | 0.36 | 0.61 | 60 | yes | MT V_DS 0.120 V at 0.35 V | M10U V_DS 0.120 V at 0.62 V |
-| fs | -40 | 0.52 | 0.66 | 30 | yes | MT V_DS 0.077 V at 0.51 V | M10U V_DS 0.074 V at 0.67 V |
-| fs | 27 | 0.47 | 0.63 | 80 | yes | MT V_DS 0.101 V at 0.46 V | M10U V_DS 0.097 V at 0.64 V |
-| fs | 85 | 0.42 | 0.60 | 50 | yes | MT V_DS 0.116 V at 0.41 V | M10U V_DS 0.121 V at 0.61 V |
-| tt_passive_low | -40 | 0.49 | 0.66 | 60 | yes | MT V_DS 0.080 V at 0.48 V | M10U V_DS 0.078 V at 0.67 V |
-| tt_passive_low | 27 | 0.44 | 0.63 | 80 | yes | MT V_DS 0.103 V at 0.43 V | M10U V_DS 0.102 V at 0.64 V |
-| tt_passive_low | 85 | 0.39 | 0.61 | 60 | yes | MT V_DS 0.118 V at 0.38 V | M10U V_DS 0.116 V at 0.62 V |
-| tt_passive_high | -40 | 0.49 | 0.66 | 60 | yes | MT V_DS 0.080 V at 0.48 V | M10U V_DS 0.078 V at 0.67 V |
-| tt_passive_high | 27 | 0.44 | 0.63 | 80 | yes | MT V_DS 0.103 V at 0.43 V | M10U V_DS 0.102 V at 0.64 V |
-| tt_passive_high | 85 | 0.39 | 0.61 | 60 | yes | MT V_DS 0.118 V at 0.38 V | M10U V_DS 0.116 V at 0.62 V |
+| tt | -40 | 0.47 | 0.66 | 80 | yes | MR V_DS 0.078 V, MT V_DS 0.080 V at 0.46 V | M10U V_DS 0.078 V at 0.67 V |
+| tt | 27 | 0.41 | 0.63 | 80 | yes | MR V_DS 0.098 V, MT V_DS 0.097 V at 0.40 V | M10U V_DS 0.102 V at 0.64 V |
+| tt | 85 | 0.37 | 0.61 | 60 | yes | MT V_DS 0.120 V at 0.36 V | M10U V_DS 0.116 V at 0.62 V |
+| ss | -40 | 0.49 | 0.67 | 60 | yes | MR V_DS 0.074 V, MT V_DS 0.077 V at 0.48 V | M10U V_DS 0.071 V at 0.68 V |
+| ss | 27 | 0.44 | 0.64 | 90 | yes | MR V_DS 0.103 V, MT V_DS 0.103 V at 0.43 V | M10U V_DS 0.095 V at 0.65 V |
+| ss | 85 | 0.39 | 0.61 | 60 | yes | MR V_DS 0.122 V, MT V_DS 0.118 V at 0.38 V | M10U V_DS 0.119 V at 0.62 V |
+| ff | -40 | 0.44 | 0.66 | 110 | yes | MR V_DS 0.073 V, MT V_DS 0.074 V at 0.43 V | M10U V_DS 0.075 V at 0.67 V |
+| ff | 27 | 0.39 | 0.63 | 80 | yes | MR V_DS 0.101 V, MT V_DS 0.099 V at 0.38 V | M10U V_DS 0.099 V at 0.64 V |
+| ff | 85 | 0.35 | 0.60 | 50 | yes | MT V_DS 0.121 V at 0.34 V | M10U V_DS 0.123 V at 0.61 V |
+| sf | -40 | 0.44 | 0.67 | 110 | yes | MR V_DS 0.079 V at 0.43 V | M10U V_DS 0.073 V at 0.68 V |
+| sf | 27 | 0.38 | 0.64 | 90 | yes | MR V_DS 0.100 V, MT V_DS 0.098 V at 0.37 V | M10U V_DS 0.097 V at 0.65 V |
+| sf | 85 | 0.34 | 0.61 | 60 | yes | MT V_DS 0.121 V at 0.33 V | M10U V_DS 0.120 V at 0.62 V |
+| fs | -40 | 0.50 | 0.66 | 50 | yes | MR V_DS 0.076 V, MT V_DS 0.077 V at 0.49 V | M10U V_DS 0.074 V at 0.67 V |
+| fs | 27 | 0.45 | 0.63 | 80 | yes | MT V_DS 0.103 V at 0.44 V | M10U V_DS 0.097 V at 0.64 V |
+| fs | 85 | 0.40 | 0.60 | 50 | yes | MR V_DS 0.123 V, MT V_DS 0.118 V at 0.39 V | M10U V_DS 0.121 V at 0.61 V |
+| tt_passive_low | -40 | 0.47 | 0.66 | 80 | yes | MR V_DS 0.078 V, MT V_DS 0.080 V at 0.46 V | M10U V_DS 0.078 V at 0.67 V |
+| tt_passive_low | 27 | 0.41 | 0.63 | 80 | yes | MR V_DS 0.098 V, MT V_DS 0.097 V at 0.40 V | M10U V_DS 0.102 V at 0.64 V |
+| tt_passive_low | 85 | 0.37 | 0.61 | 60 | yes | MT V_DS 0.120 V at 0.36 V | M10U V_DS 0.116 V at 0.62 V |
+| tt_passive_high | -40 | 0.47 | 0.66 | 80 | yes | MR V_DS 0.078 V, MT V_DS 0.080 V at 0.46 V | M10U V_DS 0.078 V at 0.67 V |
+| tt_passive_high | 27 | 0.41 | 0.63 | 80 | yes | MR V_DS 0.098 V, MT V_DS 0.097 V at 0.40 V | M10U V_DS 0.102 V at 0.64 V |
+| tt_passive_high | 85 | 0.37 | 0.61 | 60 | yes | MT V_DS 0.120 V at 0.36 V | M10U V_DS 0.116 V at 0.62 V |
 
-The narrowest margin is 30 mV, at fs, -40 C.
+The narrowest margin is 50 mV, at ff, 85 C.
 
 ## Headroom
 
-A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-connected devices are saturated by their connection.
+A composite must have V_X + 4 kT/q across it and a single device 4 kT/q. Diode-connected devices are saturated by their connection. A device that is short of it is marked so and stays in the table.
 
 | point | device | across (V) | needed (V) | verdict |
 |---|---|---|---|---|
 | fs, -40 C, 0.81 V | MB0 | 0.467 | 0.112 | diode |
-| fs, -40 C, 0.81 V | MB1 | 0.434 | 0.112 | holds |
-| fs, -40 C, 0.81 V | MB2 | 0.376 | 0.154 | diode |
+| fs, -40 C, 0.81 V | MR | 0.125 | 0.080 | holds |
+| fs, -40 C, 0.81 V | MR1 | 0.306 | 0.103 | holds |
+| fs, -40 C, 0.81 V | MR2 | 0.306 | 0.103 | holds |
+| fs, -40 C, 0.81 V | MB2 | 0.379 | 0.155 | diode |
 | fs, -40 C, 0.81 V | MB3 | 0.393 | 0.080 | holds |
 | fs, -40 C, 0.81 V | MB4 | 0.417 | 0.166 | diode |
-| fs, -40 C, 0.81 V | MT | 0.110 | 0.080 | holds |
-| fs, -40 C, 0.81 V | M1 | 0.512 | 0.105 | holds |
-| fs, -40 C, 0.81 V | M2 | 0.513 | 0.105 | holds |
-| fs, -40 C, 0.81 V | M3 | 0.188 | 0.153 | holds |
-| fs, -40 C, 0.81 V | M4 | 0.187 | 0.153 | holds |
-| fs, -40 C, 0.81 V | M5 | 0.095 | 0.080 | holds |
-| fs, -40 C, 0.81 V | M6 | 0.085 | 0.080 | holds |
-| fs, -40 C, 0.81 V | M7 | 0.527 | 0.192 | diode |
-| fs, -40 C, 0.81 V | M8 | 0.538 | 0.192 | holds |
+| fs, -40 C, 0.81 V | MT | 0.126 | 0.080 | holds |
+| fs, -40 C, 0.81 V | M1 | 0.499 | 0.088 | holds |
+| fs, -40 C, 0.81 V | M2 | 0.500 | 0.088 | holds |
+| fs, -40 C, 0.81 V | M3 | 0.185 | 0.153 | holds |
+| fs, -40 C, 0.81 V | M4 | 0.184 | 0.153 | holds |
+| fs, -40 C, 0.81 V | M5 | 0.094 | 0.080 | holds |
+| fs, -40 C, 0.81 V | M6 | 0.086 | 0.080 | holds |
+| fs, -40 C, 0.81 V | M7 | 0.531 | 0.193 | diode |
+| fs, -40 C, 0.81 V | M8 | 0.540 | 0.193 | holds |
 | fs, -40 C, 0.81 V | M9 | 0.550 | 0.130 | holds |
 | fs, -40 C, 0.81 V | M10 | 0.260 | 0.152 | holds |
-| fs, -40 C, 0.81 V | VBP | 0.434 (node) |  |  |
+| fs, -40 C, 0.81 V | VBP | 0.431 (node) |  |  |
 | fs, -40 C, 0.81 V | VBPC | 0.393 (node) |  |  |
 | sf, 85 C, 0.81 V | MB0 | 0.304 | 0.178 | diode |
-| sf, 85 C, 0.81 V | MB1 | 0.414 | 0.180 | holds |
-| sf, 85 C, 0.81 V | MB2 | 0.396 | 0.198 | diode |
+| sf, 85 C, 0.81 V | MR | 0.308 | 0.123 | holds |
+| sf, 85 C, 0.81 V | MR1 | 0.107 | 0.167 | short |
+| sf, 85 C, 0.81 V | MR2 | 0.107 | 0.167 | short |
+| sf, 85 C, 0.81 V | MB2 | 0.395 | 0.198 | diode |
 | sf, 85 C, 0.81 V | MB3 | 0.376 | 0.123 | holds |
 | sf, 85 C, 0.81 V | MB4 | 0.434 | 0.206 | diode |
-| sf, 85 C, 0.81 V | MT | 0.286 | 0.123 | holds |
-| sf, 85 C, 0.81 V | M1 | 0.319 | 0.172 | holds |
-| sf, 85 C, 0.81 V | M2 | 0.319 | 0.172 | holds |
-| sf, 85 C, 0.81 V | M3 | 0.204 | 0.195 | holds |
-| sf, 85 C, 0.81 V | M4 | 0.205 | 0.195 | holds |
+| sf, 85 C, 0.81 V | MT | 0.302 | 0.123 | holds |
+| sf, 85 C, 0.81 V | M1 | 0.303 | 0.156 | holds |
+| sf, 85 C, 0.81 V | M2 | 0.302 | 0.156 | holds |
+| sf, 85 C, 0.81 V | M3 | 0.205 | 0.195 | holds |
+| sf, 85 C, 0.81 V | M4 | 0.206 | 0.195 | holds |
 | sf, 85 C, 0.81 V | M5 | 0.216 | 0.123 | holds |
 | sf, 85 C, 0.81 V | M6 | 0.228 | 0.123 | holds |
-| sf, 85 C, 0.81 V | M7 | 0.390 | 0.278 | diode |
-| sf, 85 C, 0.81 V | M8 | 0.377 | 0.277 | holds |
+| sf, 85 C, 0.81 V | M7 | 0.389 | 0.277 | diode |
+| sf, 85 C, 0.81 V | M8 | 0.376 | 0.277 | holds |
 | sf, 85 C, 0.81 V | M9 | 0.550 | 0.205 | holds |
-| sf, 85 C, 0.81 V | M10 | 0.260 | 0.196 | holds |
-| sf, 85 C, 0.81 V | VBP | 0.414 (node) |  |  |
+| sf, 85 C, 0.81 V | M10 | 0.260 | 0.195 | holds |
+| sf, 85 C, 0.81 V | VBP | 0.415 (node) |  |  |
 | sf, 85 C, 0.81 V | VBPC | 0.376 (node) |  |  |
 | sf, -40 C, 0.81 V | MB0 | 0.410 | 0.116 | diode |
-| sf, -40 C, 0.81 V | MB1 | 0.158 | 0.113 | holds |
-| sf, -40 C, 0.81 V | MB2 | 0.652 | 0.149 | diode |
+| sf, -40 C, 0.81 V | MR | 0.148 | 0.080 | holds |
+| sf, -40 C, 0.81 V | MR1 | 0.007 | 0.085 | short |
+| sf, -40 C, 0.81 V | MR2 | 0.007 | 0.085 | short |
+| sf, -40 C, 0.81 V | MB2 | 0.655 | 0.150 | diode |
 | sf, -40 C, 0.81 V | MB3 | 0.123 | 0.080 | holds |
 | sf, -40 C, 0.81 V | MB4 | 0.687 | 0.159 | diode |
-| sf, -40 C, 0.81 V | MT | 0.165 | 0.080 | holds |
-| sf, -40 C, 0.81 V | M1 | 0.479 | 0.110 | holds |
-| sf, -40 C, 0.81 V | M2 | 0.479 | 0.110 | holds |
-| sf, -40 C, 0.81 V | M3 | 0.166 | 0.142 | holds |
-| sf, -40 C, 0.81 V | M4 | 0.166 | 0.142 | holds |
-| sf, -40 C, 0.81 V | M5 | 0.175 | 0.080 | holds |
+| sf, -40 C, 0.81 V | MT | 0.182 | 0.080 | holds |
+| sf, -40 C, 0.81 V | M1 | 0.465 | 0.093 | holds |
+| sf, -40 C, 0.81 V | M2 | 0.465 | 0.093 | holds |
+| sf, -40 C, 0.81 V | M3 | 0.163 | 0.142 | holds |
+| sf, -40 C, 0.81 V | M4 | 0.163 | 0.142 | holds |
+| sf, -40 C, 0.81 V | M5 | 0.174 | 0.080 | holds |
 | sf, -40 C, 0.81 V | M6 | 0.173 | 0.080 | holds |
-| sf, -40 C, 0.81 V | M7 | 0.469 | 0.193 | diode |
-| sf, -40 C, 0.81 V | M8 | 0.471 | 0.193 | holds |
+| sf, -40 C, 0.81 V | M7 | 0.473 | 0.194 | diode |
+| sf, -40 C, 0.81 V | M8 | 0.474 | 0.194 | holds |
 | sf, -40 C, 0.81 V | M9 | 0.550 | 0.138 | holds |
 | sf, -40 C, 0.81 V | M10 | 0.260 | 0.143 | holds |
-| sf, -40 C, 0.81 V | VBP | 0.158 (node) |  |  |
+| sf, -40 C, 0.81 V | VBP | 0.155 (node) |  |  |
 | sf, -40 C, 0.81 V | VBPC | 0.123 (node) |  |  |
 
-The least margin is 5 mV, for M6 at fs, -40 C, 0.81 V.
+The least margin is -78 mV, for MR1 at sf, -40 C, 0.81 V.
 
 ## Planted fault input_upper_as_lower
 
@@ -224,12 +237,12 @@ The fault gives M1U and M2U the fingers of M1L and M2L. The loop gain at 1 Hz, w
 
 | corner | design, 1 Hz (dB) | fault, 1 Hz (dB) | design, 1 mHz (dB) | fault, 1 mHz (dB) | least design, 1 Hz (dB) | least fault, 1 Hz (dB) |
 |---|---|---|---|---|---|---|
-| tt | 104.1 | 103.6 | 108.9 | 107.6 | 100.7 (85 C, 0.81 V) | 99.8 (85 C, 0.81 V) |
-| ss | 103.5 | 103.0 | 107.2 | 106.2 | 99.7 (85 C, 0.81 V) | 98.9 (85 C, 0.81 V) |
-| ff | 104.6 | 104.1 | 110.3 | 108.8 | 101.4 (85 C, 0.81 V) | 100.5 (85 C, 0.81 V) |
-| sf | 104.1 | 103.6 | 108.9 | 107.6 | 100.9 (85 C, 0.81 V) | 100.1 (85 C, 0.81 V) |
-| fs | 103.9 | 103.4 | 108.1 | 106.9 | 99.5 (85 C, 0.81 V) | 98.5 (85 C, 0.81 V) |
-| tt_passive_low | 104.9 | 104.3 | 108.9 | 107.6 | 101.2 (85 C, 0.81 V) | 100.2 (85 C, 0.81 V) |
-| tt_passive_high | 103.4 | 102.9 | 108.9 | 107.6 | 100.2 (85 C, 0.81 V) | 99.4 (85 C, 0.81 V) |
+| tt | 103.7 | 104.5 | 107.5 | 109.1 | 100.4 (85 C, 0.81 V) | 101.3 (85 C, 0.81 V) |
+| ss | 102.9 | 103.8 | 105.8 | 107.4 | 98.8 (-40 C, 0.81 V) | 100.3 (85 C, 0.81 V) |
+| ff | 104.3 | 104.9 | 109.1 | 110.5 | 101.2 (85 C, 0.81 V) | 101.9 (85 C, 0.81 V) |
+| sf | 103.9 | 104.4 | 107.9 | 108.9 | 100.8 (85 C, 0.81 V) | 101.4 (85 C, 0.81 V) |
+| fs | 103.2 | 104.3 | 106.5 | 108.5 | 97.5 (-40 C, 0.81 V) | 100.1 (-40 C, 0.81 V) |
+| tt_passive_low | 104.4 | 105.2 | 107.5 | 109.1 | 100.8 (85 C, 0.81 V) | 101.8 (85 C, 0.81 V) |
+| tt_passive_high | 103.0 | 103.7 | 107.5 | 109.1 | 99.9 (85 C, 0.81 V) | 100.8 (85 C, 0.81 V) |
 
-Without the fault the least gain is 99.5 dB (fs, 85 C, 0.81 V). With it the least gain is 98.5 dB (fs, 85 C, 0.81 V), so the fault passes the specification's 80 dB row and stays a listed miss.
+Without the fault the least gain is 97.5 dB (fs, -40 C, 0.81 V). With it the least gain is 100.1 dB (fs, -40 C, 0.81 V), so the fault passes the specification's 80 dB row and stays a listed miss.
