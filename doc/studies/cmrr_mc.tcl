@@ -408,7 +408,7 @@ proc ::nakprim::cmrr::main {args} {
     }
     set results [dict create {*}[lsort -integer -stride 2 -index 0 $results]]
 
-    set run "Run: `tclsh doc/studies/cmrr_mc.tcl -samples $samples -corner $corner -temp $temp -vdd $vdd` at [::nakprim::crossings::commit], signoff [string trim [exec signoff --version]]."
+    set run "Run: `tclsh doc/studies/cmrr_mc.tcl -samples $samples -corner $corner -temp $temp -vdd $vdd` at [::nakprim::crossings::commit], [string trim [exec signoff --version]]."
     set text [report $results $run]
     set path [expr {[dict get $options report] ne "" ? [dict get $options report] : [file join $build cmrr_samples.md]}]
     set handle [open $path w]
