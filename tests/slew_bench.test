@@ -66,9 +66,9 @@ test slew-output-missing "an output that the op-amp never drives fails the run" 
 # Hand figures of the op-amp's edges at tt, 27 C, 0.9 V
 # The currents are the sizing report's simulated ones, C_C is 11 MiM units of 214 fF and
 # n is the nfet's slope factor there. The simulated edges are those of the extracted
-# op-amp in `signoff sim signoff/opamp.toml slew` at c24b2fc.
-set hand [dict create tail 203e-9 output 556e-9 compensation [expr {11*214e-15}] load 10e-12 slope 1.331 kelvin 300.15]
-set simulated {rise 43.287 fall 40.738}
+# op-amp in `signoff run signoff/opamp.toml --only spec` at 2fd7ed9.
+set hand [dict create tail 204e-9 output 561e-9 compensation [expr {11*214e-15}] load 10e-12 slope 1.331 kelvin 300.15]
+set simulated {rise 43.693 fall 42.837}
 
 proc hand_rise {hand} {
     dict with hand {}
@@ -105,11 +105,11 @@ test slew_hand-fall-pair "the pair's shrinking current into C_C gives the fallin
     within [hand_fall_pair $hand] [dict get $simulated fall] 0.2
 } -result 1
 
-# 556 nA into 12.354 pF is 45.01 V/ms, 203 nA into 2.354 pF is 86.24 V/ms, and with
-# k = 0.13770 V and tau = 1.5968 us the pair's form gives 40.67 V/ms.
+# 561 nA into 12.354 pF is 45.41 V/ms, 204 nA into 2.354 pF is 86.66 V/ms, and with
+# k = 0.13770 V and tau = 1.5890 us the pair's form gives 40.87 V/ms.
 test slew_hand-figures "the hand figures are those worked out beside them" -body {
     list [format %.2f [hand_rise $hand]] [format %.2f [hand_fall_full_tail $hand]] [format %.2f [hand_fall_pair $hand]]
-} -result {45.01 86.24 40.67}
+} -result {45.41 86.66 40.87}
 
 # Run logs as ngspice prints them, read back as the studies read them
 proc slew_log {rise} {

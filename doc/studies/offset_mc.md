@@ -1,6 +1,6 @@
 # The op-amp under mismatch
 
-This study runs the offset bench and the ac bench on the extracted op-amp with the kit's mismatch models on. Sample K runs with seed K, so the offset's samples 1 to 40 are those of the specification's `offset_sigma` row in CI. `make mc` runs the samples through `signoff sim` and writes a report, a CSV of every sample and a histogram under `build/mc`. None of these are committed. The figures below come from three runs at a1dc983, on six cores:
+This study runs the offset bench and the ac bench on the extracted op-amp with the kit's mismatch models on. Sample K runs with seed K, so the offset's samples 1 to 40 are those of the specification's `offset_sigma` row in CI, and the ac bench's samples 1 to 40 at tt, 27 C and 0.9 V are those of our design row `cmrr_mismatch`. `make mc` runs the samples through `signoff sim` and writes a report, a CSV of every sample and a histogram under `build/mc`. None of these are committed. The figures below are those of the op-amp after the CMRR mend (section The mend), from these runs on six cores. The offset run was made at 2fd7ed9 with changes to the sizing script and documents only, and the ac runs at c3aed0b, on the same netlist and layout.
 
 | run | command |
 |---|---|
@@ -15,43 +15,68 @@ The offset bench holds the op-amp in a follower at 0.55 V and reads V(OUT) - V(I
 | figure | value |
 |---|---|
 | samples | 500 |
-| mean | -0.074 mV |
-| sigma | 1.550 mV |
-| 3-sigma | 4.651 mV |
-| least | -4.554 mV, sample 68 |
-| greatest | 4.459 mV, sample 30 |
-| sigma of samples 1 to 40 | 1.775 mV |
-| signoff's `offset_sigma` in CI at c24b2fc | 1.775 mV |
+| mean | -0.001 mV |
+| sigma | 1.415 mV |
+| 3-sigma | 4.246 mV |
+| least | -4.878 mV, sample 490 |
+| greatest | 3.481 mV, sample 31 |
+| sigma of samples 1 to 40 | 1.450 mV |
+| signoff's `offset_sigma` in `signoff run signoff/opamp.toml --only spec` at 2fd7ed9 | 1.450 mV |
 
-The sigma of the first 40 samples equals CI's figure to within a part in a million, and signoff's own sigma of the 500 samples in the same run equals the study's. The specification allows 3 mV of sigma, so the offset holds it with 1.45 mV to spare.
+The sigma of the first 40 samples equals signoff's figure to within a part in a million, and signoff's own sigma of the 500 samples in the same run equals the study's. The specification allows 3 mV of sigma, so the offset holds it with 1.55 mV to spare. Before the mend the 500 samples gave 1.550 mV and the first 40 gave 1.775 mV. The input pair's lower devices now have nine times their area, and the sizing report's budget of the parts under mismatch gives 1.59 mV on the schematic.
 
-The 40-sample figure is 14 % above the 500-sample one. That is within the sampling spread of a sigma from 40 values, whose 95 % interval runs from 0.82 to 1.28 times the true sigma. The sizing report's budget of the parts under mismatch gave 1.66 mV on the schematic.
-
-The offset is close to normal. Its skewness is -0.146 against a standard error of 0.110 and its excess kurtosis -0.124 against 0.219. The Jarque-Bera statistic is 2.10, under 5.99, the 5 % point of chi-square with two degrees of freedom, so normality is not rejected. 67.0, 95.8 and 100.0 % of the samples lie within 1, 2 and 3 sigma of the mean, against 68.3, 95.4 and 99.7 % for a normal spread. The histogram in `build/mc/offset_histogram.svg` shows one peak at the mean with no outlying samples.
+The offset is close to normal. Its skewness is 0.003 against a standard error of 0.110 and its excess kurtosis -0.030 against 0.219. The Jarque-Bera statistic is 0.020, under 5.99, the 5 % point of chi-square with two degrees of freedom, so normality is not rejected. 67.6, 95.4 and 99.8 % of the samples lie within 1, 2 and 3 sigma of the mean, against 68.3, 95.4 and 99.7 % for a normal spread.
 
 ## Loop under mismatch
 
-Mismatch moves the operating point of N1 and the currents that set the poles, so the ac bench ran 40 samples at two points. The first is ss_passive_low, -40 C, 0.81 V, where the crossing runs found the least phase margin. The second is tt, 27 C, 0.9 V. The nominal column is signoff's figure without mismatch in the CI run at c24b2fc.
+Mismatch moves the operating point of N1 and the currents that set the poles, so the ac bench ran 40 samples at two points. The first is ss_passive_low, -40 C, 0.81 V, where the crossing runs found the least phase margin. The second is tt, 27 C, 0.9 V. The nominal column is signoff's figure without mismatch in `signoff run signoff/opamp.toml --only spec` at 2fd7ed9.
 
 | figure | point | nominal | mean | sigma | least (sample) | greatest (sample) |
 |---|---|---|---|---|---|---|
-| phase margin (deg) | ss_passive_low, -40 C, 0.81 V | 71.34 | 71.22 | 2.556 | 63.45 (16) | 75.20 (12) |
-| phase margin (deg) | tt, 27 C, 0.9 V | 83.85 | 83.82 | 0.575 | 82.18 (16) | 84.87 (12) |
-| UGBW (kHz) | ss_passive_low, -40 C, 0.81 V | 353.2 | 355.1 | 24.01 | 315.7 (6) | 419.5 (16) |
-| UGBW (kHz) | tt, 27 C, 0.9 V | 228.2 | 229.1 | 11.14 | 210.5 (6) | 256.1 (16) |
-| DC gain (dB) | ss_passive_low, -40 C, 0.81 V | 101.12 | 101.08 | 0.537 | 100.16 (10) | 102.26 (16) |
-| DC gain (dB) | tt, 27 C, 0.9 V | 103.87 | 103.88 | 0.311 | 103.28 (10) | 104.60 (16) |
-| supply current (uA) | ss_passive_low, -40 C, 0.81 V | 1.242 | 1.255 | 0.0396 | 1.195 (31) | 1.332 (36) |
-| supply current (uA) | tt, 27 C, 0.9 V | 1.310 | 1.320 | 0.0364 | 1.263 (31) | 1.398 (36) |
-| CMRR (dB) | ss_passive_low, -40 C, 0.81 V | 96.8 | 68.0 | 8.63 | 55.4 (21) | 93.1 (4) |
-| CMRR (dB) | tt, 27 C, 0.9 V | 102.9 | 71.0 | 8.26 | 58.1 (21) | 90.6 (18) |
-| PSRR (dB) | ss_passive_low, -40 C, 0.81 V | 76.3 | 74.6 | 10.66 | 59.9 (21) | 104.7 (17) |
-| PSRR (dB) | tt, 27 C, 0.9 V | 100.6 | 80.9 | 9.69 | 65.9 (21) | 99.6 (8) |
+| phase margin (deg) | ss_passive_low, -40 C, 0.81 V | 67.21 | 66.89 | 1.419 | 63.98 (24) | 69.33 (33) |
+| phase margin (deg) | tt, 27 C, 0.9 V | 75.82 | 75.69 | 0.673 | 74.07 (24) | 76.83 (33) |
+| UGBW (kHz) | ss_passive_low, -40 C, 0.81 V | 333.3 | 331.9 | 11.52 | 311.0 (13) | 354.5 (35) |
+| UGBW (kHz) | tt, 27 C, 0.9 V | 230.2 | 229.2 | 6.86 | 217.6 (1) | 242.6 (17) |
+| DC gain (dB) | ss_passive_low, -40 C, 0.81 V | 98.67 | 98.85 | 0.441 | 98.04 (12) | 99.68 (35) |
+| DC gain (dB) | tt, 27 C, 0.9 V | 103.47 | 103.50 | 0.192 | 103.16 (12) | 103.96 (17) |
+| supply current (uA) | ss_passive_low, -40 C, 0.81 V | 1.339 | 1.322 | 0.0450 | 1.242 (40) | 1.437 (33) |
+| supply current (uA) | tt, 27 C, 0.9 V | 1.320 | 1.305 | 0.0396 | 1.232 (26) | 1.404 (33) |
+| CMRR (dB) | ss_passive_low, -40 C, 0.81 V | 110.0 | 81.6 | 6.50 | 70.7 (31) | 99.2 (1) |
+| CMRR (dB) | tt, 27 C, 0.9 V | 117.4 | 82.7 | 7.98 | 70.9 (31) | 105.7 (3) |
+| PSRR (dB) | ss_passive_low, -40 C, 0.81 V | 75.8 | 76.6 | 8.02 | 67.8 (19) | 103.9 (10) |
+| PSRR (dB) | tt, 27 C, 0.9 V | 98.9 | 84.9 | 7.73 | 71.6 (24) | 100.6 (16) |
 
-No sample misses the phase margin, UGBW, DC gain or supply current rows at either point. The least phase margin is 63.45 degrees, 13.5 degrees above the row, in sample 16. That sample also has the greatest UGBW at both points, so it loses margin by crossing higher. At the least-margin point the margin's spread leans towards low values, with a skewness of -1.03 and a Jarque-Bera statistic of 9.1, so normality is rejected there and a 3-sigma figure taken from the sigma would understate the low tail. At tt it is not rejected. The greatest supply current is 1.398 uA, under the 1.5 uA row.
+No sample misses the phase margin, UGBW, DC gain, supply current or CMRR rows at either point. The least phase margin is 63.98 degrees, 14 degrees above the row, in sample 24. Its spread at the least-margin point no longer leans far towards low values (skewness -0.50, Jarque-Bera 2.33, so normality is not rejected at either point). The greatest supply current is 1.437 uA, under the 1.5 uA row. PSRR, a stretch row, is under 70 dB in 5 samples at the least-margin point (18 before the mend) and in none at tt (5 before).
 
 ## Common-mode and supply rejection
 
-Mismatch takes the CMRR far below its nominal figure. At tt, 24 of 40 samples are under the 70 dB of the specification's row, and 27 of 40 at the least-margin point, where the least is 55.4 dB. The row is judged without mismatch, as the specification writes it, and it holds there at every point with 94.1 dB at least. PSRR, a stretch row, is under 70 dB in 5 samples at tt and in 18 at the least-margin point.
+Before the mend, mismatch took the CMRR far below its nominal figure. At tt, 24 of 40 samples were under 70 dB, least 58.1 dB and mean 71.0 dB, and at the least-margin point 27 of 40, least 55.4 dB. The specification's row is judged without mismatch and held at every point. A die has mismatch, so we hold every one of the 40 samples at tt to 70 dB in a design row of our own, `cmrr_mismatch` in `signoff/opamp.toml`.
 
-A common-mode step changes the tail current through the tail's output resistance. With the pair and its loads matched, the change splits equally and cancels at N1. Under mismatch the pair runs unequal currents, so the split no longer cancels, and the rejection falls to about 2 g_m r_T / e, where e is the pair's relative current mismatch. In the follower the pair's currents are set by the fold sources and the mirror, whose mismatch the sizing report refers to the input as 1.04 and 0.82 mV. Together that is 1.32 mV over n kT/q, or e = 3.8 %. With g_m = I_T/(2 n kT/q) and r_T = V_A/I_T, where the tail MT has V_A = 4.47 V, the estimate is 70.6 dB, close to the mean of 71.0 dB at tt. It has not been checked sample by sample. Note that sample K of the offset bench and sample K of the ac bench do not carry the same mismatch, although both run seed K on the same netlist: the follower's offset of the ac bench's sample 2, read from its own operating point, is 1.755 mV against 0.310 mV in the offset bench's sample 2. A composite tail or a longer one would raise V_A, but the tail sets the lower end of the input common-mode window at 0.81 V, so this has not been done here. The finding is row 14.4 of the design review.
+A common-mode step v moves the tail node by a_T v, and the tail current by g_T a_T v through the tail's output conductance. The step splits as the pair's currents I1 and I2. The mirror of gain M returns the first side, so N1 takes g_T a_T v (M I1 - I2)/I_T, which cancels only when the fold sources and the mirror leave M I1 = I2. With e = 2 |M I1 - I2| / I_T and g_m the composite pair's transconductance, the rejection is 2 g_m r_T / (a_T e).
+
+`tclsh doc/studies/cmrr_mc.tcl -samples 40` checks this sample by sample. It runs the ac bench at tt through `signoff sim`, then runs a copy of each sample's own deck with every finger's figures printed after its first op and the tail node's share a_T printed beside the CMRR. The copy's CMRR must equal signoff's. It writes *Common-mode rejection under mismatch, sample by sample* (`doc/studies/cmrr_samples_before.md`, run with this script in a clone of ca39a4e, and `doc/studies/cmrr_samples.md` after the mend).
+
+| figure | before the mend | after the mend |
+|---|---|---|
+| least CMRR at tt, 27 C, 0.9 V | 58.14 dB, sample 21 | 70.92 dB, sample 31 |
+| mean CMRR | 71.02 dB | 82.68 dB |
+| samples under 70 dB | 24 of 40 | 0 of 40 |
+| r_T of the tail in sample 12 | 19.8 MOhm at 196.5 nA, a V_A of 3.9 V at a V_DS of about 0.2 V | |
+| e over the 40 samples | 0.05 to 10.7 % | 0.001 to 11.3 % |
+| estimate - CMRR | -11.6 to +22.6 dB, within 4 dB where e is over 3 % | +28 to +88 dB |
+
+Before the mend the estimate follows the simulated CMRR where the imbalance is large. Where e is small another term, of either sign, sets the figure, and the estimate stands far above or below it. `tests/cmrr_mc.test` holds the estimate of sample 12 (e = 10.4 %) against its simulated 62.39 dB within 3 dB, and shows that half the tail's resistance or twice the imbalance moves it by 6 dB.
+
+## The mend
+
+Three ways to raise the rejection were tried on the schematic first, each over the same 40 samples, and *CMRR attempts* (`doc/studies/cmrr_attempts.md`, written by `tclsh doc/studies/cmrr_attempts.tcl`) gives each one's CMRR, offset, every ac row at the 72 points, the common-mode window at 0.81 V and the follower's range. A longer tail and larger fold sources and mirror raised the least CMRR by about 4 dB only. The tail's V_A grows little beyond 4 um, and the fold sources' and mirror's imbalance is not the only term.
+
+The kept mend removes the tail's term instead. VBP, which sets the fold sources and the output load, was made by an NMOS copy of IBIAS into a PMOS composite diode. A replica of the tail and the input pair now feeds that diode. The replica tail MR (two fingers of the tail's device) sits under two composite halves MR1 and MR2, with their gates at INN and INP and their drains at VBP. A common-mode step moves the replica's source R as it moves TAIL, so the replica's current, and with it the fold sources' and the output load's, changes by the same share as the tail's, and the step no longer reaches N1 through the imbalance. The halves run at half the input pair's current density, which keeps R within a few millivolts of TAIL (0.9 mV at tt on the schematic), so that MR leaves saturation no earlier than MT. With the replica alone the least CMRR was about 67 dB on the schematic, set by the pair's own output conductance under mismatch, and the input pair's lower devices went from 8 fingers of 5/1 um to 12 of 10/3 um a side, nine times their area at the same W/L. Their upper devices keep their size, since four times their drain width at XA and XB cost 15 degrees of phase margin.
+
+After the mend the tail's term in the estimate is 28 to 88 dB under the simulated figure, so it no longer matters, and what remains is still larger in the samples of large e. The design row holds all 40 samples after extraction. Every binding row holds at the 72 points after extraction, with the least phase margin 67.2 degrees at ss_passive_low, -40 C, 0.81 V (71.3 before), and the common-mode window at 0.81 V keeps 50 mV at its narrowest (30 mV before). The sizing report gives the window and the headroom.
+
+The mend does not hold at sf, -40 C, 0.81 V. There VBP sits at 0.155 V, under the tail node at 0.18 V, so the replica halves have 7 mV across them, R is held under VBP and no longer follows the common mode. `tclsh doc/studies/cmrr_mc.tcl -samples 40 -corner sf -temp -40 -vdd 0.81` gave a least of 61.42 dB and a mean of 72.53 dB after the mend, with 17 of 40 samples under 70 dB, against 57.95 dB, 70.70 dB and 25 samples before it. The estimate is within -1.4 to +5.2 dB of the simulated figure there, which shows that the tail's term is back. The design row judges tt alone, so this is no row's failure, and it is row 22.1 of the design review. A tail regulated by its own replica held that point on the schematic but lost its headroom at sf, 85 C, 0.81 V (*CMRR attempts*).
+
+## A correction
+
+An earlier version of this study said that sample K of the offset bench and sample K of the ac bench carry different mismatch, with follower offsets of 1.755 and 0.310 mV in sample 2. That was wrong. A copy of the ac bench's deck for samples 1 to 3 at ca39a4e, written by `tclsh doc/studies/cmrr_mc.tcl -samples 40` with one print of V(OUT) - V(INP) added after its first op, gave -0.0969, 0.3103 and -0.3369 mV, equal to `signoff sim signoff/opamp.toml offset --samples 3` at the same commit, and the same CMRR as the table before the mend (86.91, 64.99 and 68.86 dB). Both benches run seed K on the same netlist and draw the same mismatch.
