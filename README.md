@@ -121,37 +121,38 @@ The extracted op-amp is about 200 KB as one flat netlist, so `make pex` splits i
 
 The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD and 10 pF on OUT. A probe in the feedback path gives the loop gain from two AC runs, one with voltage and one with current injection, and the DC gain is read at 1 Hz. The gain margin is read where the loop's phase first reaches -180 degrees, and a loop whose phase stays above it up to 100 MHz prints that in words. A loop gain that never crosses 0 dB prints 0 kHz and -180 degrees, so that a broken circuit fails its rows on a value. CMRR comes from one AC source at INP and in series with INN, PSRR from the supply alone, both at 10 Hz. The offset bench reads V(OUT) - V(INP) of the follower. Both decks solve with KLU, and the noise run switches back to the default solver, which alone supports noise analysis. `tests/opamp_bench.test` runs both decks on a behavioural model of two or three poles whose figures are worked out by hand.
 
-`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification and at `ss_passive_low`, the crossing kept in CI, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 72 points in all. The table gives the worst value of each row from `signoff sim signoff/opamp.toml ac offset` on the extracted op-amp at 0da59a7, which runs the same benches and points as `signoff run`, beside the worst of the same command with `--schematic`. The slew rows come from `signoff sim signoff/opamp.toml slew` at c24b2fc, on the extracted op-amp and with `--schematic`. The area is the one that `signoff run` reported in `.ci/run` on a clean clone.
+`signoff run signoff/opamp.toml` runs the benches on the extracted op-amp at the seven corners of the specification and at `ss_passive_low`, the crossing kept in CI, each at -40, 27 and 85 C and 0.81, 0.9 and 0.99 V, 72 points in all. The table gives the worst value of each row from `signoff run signoff/opamp.toml --only spec` on the extracted op-amp at 2fd7ed9, after the CMRR mend, beside the worst of `signoff sim signoff/opamp.toml ac offset slew --schematic` at 769e6d3, which runs the same benches and points on the schematic. The area is the one that `signoff run` reported in `.ci/run` on a clean clone.
 
 | row | limit | extracted | where | schematic | where |
 |---|---|---|---|---|---|
-| `dc_gain` | at least 80 dB | 99.4 dB | ss, 85 C, 0.81 V | 99.6 dB | fs, 85 C, 0.81 V |
-| `ugbw` | at least 150 kHz | 163.3 kHz | tt_passive_high, 85 C, 0.99 V | 163.1 kHz | tt_passive_high, 85 C, 0.99 V |
-| `phase_margin` | at least 50 deg | 71.3 deg | ss_passive_low, -40 C, 0.81 V | 82.9 deg | ss_passive_low, -40 C, 0.81 V |
-| `supply_current` | at most 1.5 uA | 1.38 uA | fs, 85 C, 0.99 V | 1.39 uA | fs, 85 C, 0.99 V |
-| `offset_sigma` | at most 3 mV | 1.77 mV | tt, 40 samples | 1.52 mV | tt, 40 samples |
-| `cmrr` | at least 70 dB | 94.1 dB | fs, -40 C, 0.81 V | 93.4 dB | fs, -40 C, 0.81 V |
-| `psrr` (stretch) | at least 70 dB | 72.7 dB | fs, -40 C, 0.81 V | 72.1 dB | fs, -40 C, 0.81 V |
-| `noise_1k` (stretch) | at most 300 nV/rtHz | 256.4 nV/rtHz | fs, 85 C, 0.99 V | 256.4 nV/rtHz | fs, 85 C, 0.99 V |
-| `slew_rise` (stretch) | at least 40 V/ms | 39.75 V/ms, missed | sf, -40 C, 0.81 V | 40.47 V/ms | sf, -40 C, 0.81 V |
-| `slew_fall` (stretch) | at least 40 V/ms | 30.17 V/ms, missed | tt_passive_high, 85 C, 0.9 V | 29.97 V/ms, missed | tt_passive_high, 85 C, 0.9 V |
-| `area` (stretch) | at most 20,000 um2 | 32,449 um2, missed | bounding box | | |
+| `dc_gain` | at least 80 dB | 97.7 dB | fs, -40 C, 0.81 V | 97.5 dB | fs, -40 C, 0.81 V |
+| `ugbw` | at least 150 kHz | 169.1 kHz | tt_passive_high, 85 C, 0.81 V | 168.3 kHz | tt_passive_high, 85 C, 0.81 V |
+| `phase_margin` | at least 50 deg | 67.2 deg | ss_passive_low, -40 C, 0.81 V | 77.1 deg | tt_passive_low, 85 C, 0.81 V |
+| `supply_current` | at most 1.5 uA | 1.38 uA | fs, -40 C, 0.99 V | 1.39 uA | fs, -40 C, 0.99 V |
+| `offset_sigma` | at most 3 mV | 1.45 mV | tt, 40 samples | 1.52 mV | tt, 40 samples |
+| `cmrr` | at least 70 dB | 99.8 dB | ff, 85 C, 0.81 V | 99.3 dB | ff, 85 C, 0.81 V |
+| `cmrr_mismatch` (our own) | at least 70 dB in every sample | 70.92 dB | tt, sample 31 of 40 | 70.26 dB | tt, sample 7 of 40 |
+| `psrr` (stretch) | at least 70 dB | 71.4 dB | fs, -40 C, 0.81 V | 70.8 dB | fs, -40 C, 0.81 V |
+| `noise_1k` (stretch) | at most 300 nV/rtHz | 244.8 nV/rtHz | fs, 85 C, 0.81 V | 244.7 nV/rtHz | fs, 85 C, 0.81 V |
+| `slew_rise` (stretch) | at least 40 V/ms | 42.08 V/ms | tt_passive_high, 85 C, 0.81 V | 43.09 V/ms | sf, 85 C, 0.81 V |
+| `slew_fall` (stretch) | at least 40 V/ms | 31.89 V/ms, missed | tt_passive_high, 85 C, 0.81 V | 31.61 V/ms, missed | tt_passive_high, 85 C, 0.81 V |
+| `area` (stretch) | at most 20,000 um2 | 37,902 um2, missed | bounding box | | |
 
-The offset samples differ between the two runs, since the extracted devices are numbered in another order and draw other mismatch values. The phase margin is the row that extraction moves most. The ac bench also prints the gain margin, which is no row of the specification. The design targets a phase margin of 55 degrees and a gain margin of 10 dB at every point, and the gain margin is 5.0 to 8.0 dB, so that target is not met. *The crossing runs* gives the reason, the attempts and the mend that brought the phase margin from 49.7 to 71.3 degrees at the worst crossing.
+The offset samples differ between the two runs, since the extracted devices are numbered in another order and draw other mismatch values. The phase margin is the row that extraction moves most. The ac bench also prints the gain margin, which is no row of the specification. The design targets a phase margin of 55 degrees and a gain margin of 10 dB at every point, and the least gain margin is 5.5 dB at ss_passive_low, -40 C, 0.99 V, so that target is not met. *The crossing runs* gives the reason, the attempts and the mend that brought the phase margin from 49.7 to 71.3 degrees at the worst crossing, and the CMRR mend then took it to 67.2 degrees.
 
 ### Slew
 
-The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V, with 10 pF on OUT. The input steps by 0.2 V in 10 ns, so OUT steps 0.2 V down from 0.55 V and back, each edge with 50 us to settle. A follower can't be used, since at 0.81 V its output can't rise far above 0.59 V and the input pair cuts off below about 0.51 V, while the inverting stage keeps both inputs near 0.55 V. The feedback network is an ideal source that holds INN at the mean of the input and OUT, which is what two equal resistors would do, but it neither loads OUT nor forms a pole with the 90 um2 of gate on INN. The deck prints the slew of each edge from 10 to 90 % of 0.2 V, taken from the level before the edge, and the time to settle within 2 mV of the level at the end of its window. An edge that stops short of 90 % fails its measure and voids the run. The transient has a fixed stop time of 102 us and a largest step of 50 ns. On the extracted netlist a run takes about 8 s of one core. Without a shunt of 1e18 ohm at every node it took 59 minutes at tt, 27 C, 0.9 V, at about 55 Newton iterations a time step, and gave slews 0.06 % lower than with the shunt. On the schematic, which runs in seconds either way, the shunt moved the slews by 0.03 % at most.
+The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V, with 10 pF on OUT. The input steps by 0.2 V in 10 ns, so OUT steps 0.2 V down from 0.55 V and back, each edge with 50 us to settle. A follower can't be used, since at 0.81 V its output can't rise far above 0.59 V and the input pair cuts off below about 0.51 V, while the inverting stage keeps both inputs near 0.55 V. The feedback network is an ideal source that holds INN at the mean of the input and OUT, which is what two equal resistors would do, but it neither loads OUT nor forms a pole with the 500 um2 of gate on INN (the input pair and the replica half MR1). The deck prints the slew of each edge from 10 to 90 % of 0.2 V, taken from the level before the edge, and the time to settle within 2 mV of the level at the end of its window. An edge that stops short of 90 % fails its measure and voids the run. The transient has a fixed stop time of 102 us and a largest step of 50 ns. On the extracted netlist a run takes about 8 s of one core. Without a shunt of 1e18 ohm at every node it took 59 minutes at tt, 27 C, 0.9 V, at about 55 Newton iterations a time step, and gave slews 0.06 % lower than with the shunt. On the schematic, which runs in seconds either way, the shunt moved the slews by 0.03 % at most.
 
-The two edges are set by different currents. On the rising edge N1 falls until the driver M9 is off, and the output load M10 charges the 10 pF and both compensation capacitors, whose other plates sit at the low-impedance nodes XB and XM, with its fixed current. The edge is a straight line. On the falling edge the driver can sink far more than the 550 nA, so the first stage sets the rate, through the input pair's current into the compensation capacitors. In a gain of -1 the pair sees half the output's error, at most 0.1 V, and its current falls with tanh of that error over 2 n kT/q as the edge goes on, so the edge rounds off towards its end. Integrating dV/dt = (I_tail/C_C) tanh(e/(4 n kT/q)) from an error of 0.18 V to 0.02 V gives the 10 to 90 % time. The inputs below are those of the sizing report at tt, 27 C, 0.9 V, with n = 1.331 and the 214 fF of a MiM unit.
+The two edges are set by different currents. On the rising edge N1 falls until the driver M9 is off, and the output load M10 charges the 10 pF and both compensation capacitors, whose other plates sit at the low-impedance nodes XB and XM, with its fixed current. The edge is a straight line. On the falling edge the driver can sink far more than the 550 nA, so the first stage sets the rate, through the input pair's current into the compensation capacitors. In a gain of -1 the pair sees half the output's error, at most 0.1 V, and its current falls with tanh of that error over 2 n kT/q as the edge goes on, so the edge rounds off towards its end. Integrating dV/dt = (I_tail/C_C) tanh(e/(4 n kT/q)) from an error of 0.18 V to 0.02 V gives the 10 to 90 % time. The inputs below are those of the sizing report at tt, 27 C, 0.9 V, with n = 1.331 and the 214 fF of a MiM unit, and the extracted edges those of `signoff run signoff/opamp.toml --only spec` at 2fd7ed9.
 
 | edge | hand form | hand | extracted, tt, 27 C, 0.9 V |
 |---|---|---|---|
-| rise | I_10 / (C_L + C_C), 556 nA into 12.35 pF | 45.0 V/ms | 43.29 V/ms |
-| fall, tail current at full switching | I_T / C_C, 203 nA into 2.354 pF | 86.2 V/ms | 40.74 V/ms |
-| fall, pair current as the error shrinks | 0.16 V / (C_C 4 n kT/q / I_T ln(sinh(0.18/k) / sinh(0.02/k))), k = 4 n kT/q | 40.7 V/ms | 40.74 V/ms |
+| rise | I_10 / (C_L + C_C), 561 nA into 12.35 pF | 45.4 V/ms | 43.69 V/ms |
+| fall, tail current at full switching | I_T / C_C, 204 nA into 2.354 pF | 86.7 V/ms | 42.84 V/ms |
+| fall, pair current as the error shrinks | 0.16 V / (C_C 4 n kT/q / I_T ln(sinh(0.18/k) / sinh(0.02/k))), k = 4 n kT/q | 40.9 V/ms | 42.84 V/ms |
 
-The rising edge matches the output stage's current within 4 %. The falling edge is half what the full tail current would give, since the pair never switches fully, and the hand form that follows the pair's current matches it within 0.2 %. The output stage's current sets no bound on the falling edge. The falling edge therefore scales with the first stage's bandwidth, I_T/(C_C 4 n kT/q). It misses the stretch row at 21 of the 72 points, at every process at 85 C, where kT/q is 19 % larger than at 27 C and the edge gives about 34.9 V/ms, and with high passives at 27 and 85 C, least 30.17 V/ms at 85 C. The rising edge misses it at ss and sf, -40 C, 0.81 V, by 0.25 V/ms at most. Its slope is not quite constant but dips while N1 is lowest, to 37.6 V/ms at sf, -40 C, 0.81 V against 41.5 V/ms at tt, which has not been analysed further. Settling to 2 mV takes 5.7 to 11.2 us on the falling edge and 6.1 to 10.6 us on the rising edge over the 72 points. `tests/slew_bench.test` runs the deck on behavioural op-amps whose edges, settling time and failures are worked out by hand, and holds the hand figures of the table against the extracted edges at tt within 20 %. The full-tail figure of the falling edge misses that, and the case is a listed miss.
+The rising edge matches the output stage's current within 4 %. The falling edge is half what the full tail current would give, since the pair never switches fully, and the hand form that follows the pair's current matches it within 5 %. The output stage's current sets no bound on the falling edge. The falling edge therefore scales with the first stage's bandwidth, I_T/(C_C 4 n kT/q). It misses the stretch row at 21 of the 72 points, at every process at 85 C, where kT/q is 19 % larger than at 27 C, and with high passives at 27 and 85 C, least 31.89 V/ms at tt_passive_high, 85 C, 0.81 V. The rising edge holds the row at every point, least 42.08 V/ms at the same point. Before the CMRR mend it missed at ss and sf, -40 C, 0.81 V, by 0.25 V/ms at most. Settling to 2 mV takes 5.5 to 10.7 us on the falling edge and 7.0 to 10.0 us on the rising edge over the 72 points. `tests/slew_bench.test` runs the deck on behavioural op-amps whose edges, settling time and failures are worked out by hand, and holds the hand figures of the table against the extracted edges at tt within 20 %. The full-tail figure of the falling edge misses that, and the case is a listed miss.
 
 ### Mismatch
 
@@ -159,12 +160,12 @@ The rising edge matches the output stage's current within 4 %. The falling edge 
 
 | figure | samples | result |
 |---|---|---|
-| offset sigma at tt | 500 | 1.550 mV, 3-sigma 4.651 mV, normal by the Jarque-Bera test |
-| offset sigma at tt, samples 1 to 40 | 40 | 1.775 mV, equal to CI's figure |
-| least phase margin at ss_passive_low, -40 C, 0.81 V | 40 | 63.45 deg, mean 71.22, sigma 2.56 |
-| CMRR under 70 dB at tt | 40 | 24 samples, least 58.1 dB |
+| offset sigma at tt | 500 | 1.415 mV, 3-sigma 4.246 mV, normal by the Jarque-Bera test |
+| offset sigma at tt, samples 1 to 40 | 40 | 1.450 mV, equal to signoff's figure |
+| least phase margin at ss_passive_low, -40 C, 0.81 V | 40 | 63.98 deg, mean 66.89, sigma 1.42 |
+| CMRR at tt | 40 | least 70.92 dB, mean 82.68 dB, none under 70 dB |
 
-Every sample holds the phase margin, UGBW, DC gain and supply current rows at both points run. The CMRR row, which the specification judges without mismatch, is missed by most samples. *The op-amp under mismatch* gives the runs, the full tables and the reasons, and its finding is row 14.4 of the design review.
+Every sample holds the phase margin, UGBW, DC gain, supply current and CMRR rows at both points run. The specification judges its CMRR row without mismatch, so `signoff/opamp.toml` adds a design row of our own, `cmrr_mismatch`, which holds every one of the 40 samples at tt to the same 70 dB. Before the CMRR mend 24 of those samples were under 70 dB, least 58.1 dB. `tclsh doc/studies/cmrr_mc.tcl -samples 40` reads each sample's operating point from a copy of its own deck and sets the estimate 2 g_m r_T / (a_T e) beside its CMRR, in *Common-mode rejection under mismatch, sample by sample*. *The op-amp under mismatch* gives the runs, the full tables, the mechanism, the mend and what it leaves open at sf, -40 C, 0.81 V, and *CMRR attempts* the other ways that were tried. The findings are rows 14.4 and 22.1 to 22.4 of the design review.
 
 ### Macromodel
 
@@ -230,7 +231,7 @@ The model is fitted at one point. Its loop and edges don't follow process, tempe
 
 `make crossings` runs the ac bench at the 40 crossings of process, passives, temperature and supply that the locked corners leave out, and the primitive samples' benches at 20, on the extracted netlists, and writes *Crossing runs after extraction* with the run that made it. It is not part of CI. Every binding row holds at every crossing, and the least phase margin is at `ss_passive_low`, -40 C, 0.81 V, which CI therefore keeps. *The crossing runs* gives the findings, and `doc/studies/phase_margin_hand.tcl` works out the phase margin by hand at that point. It reads the fingers from a flat netlist, so give it `build/extracted/nakprim_opamp.joined.spice` rather than the split view.
 
-The area is that of the bounding box. The cells alone take about 17,900 um2, which leaves about 2,100 um2 for the channels and gaps, and the present floorplan can't fit in that. The MiM array spends 35 units of area on 11 units of capacitance, the output load and fold sources leave much of their n-well empty beside their upper rows, and the mirror's long lower row sets the width of the lowest row.
+The crossings were run before the CMRR mend and not again after it. The area is that of the bounding box. The cells alone take about 19,350 um2 after the CMRR mend (17,900 um2 before), which leaves almost nothing of the 20,000 um2 for the channels and gaps, so the compact cells must come first. The MiM array spends 35 units of area on 11 units of capacitance, the output load and fold sources leave much of their n-well empty beside their upper rows, and the mirror's long lower row sets the width of the lowest row.
 
 The planted fault `input_upper_as_lower` costs about 1 dB on the schematic and passes the gain row. After extraction its least gain is 98.4 dB against 99.4 dB without it, at fs, 85 C and 0.81 V, so it stays on the list of open items. `doc/studies/input_upper_as_lower.rst` gives the schematic's figures and the variants that were tried.
 
