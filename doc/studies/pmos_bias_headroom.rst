@@ -179,3 +179,8 @@ The sizing work (``nakprim:sizing:script``) carries this rule.
 * Fold sources nearer weak inversion are noisier, which undoes part of the noise fix of
   the plan review (finding 10). The noise at 1 kHz must be checked again with the new
   sizes.
+
+After the CMRR mend a replica of the tail and the input pair takes the place of
+MB1 and pulls the current through MB2 (*The op-amp under mismatch*, section The
+mend). VBP is still set by MB2, and at sf, -40 C, 0.81 V it sits at 0.155 V,
+which leaves the replica's halves 7 mV (design review row 22.1).
