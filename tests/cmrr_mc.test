@@ -4,7 +4,7 @@ source [file join $root doc studies cmrr_mc.tcl]
 
 set fixtures [file join $root tests fixtures cmrr]
 set sample_devices [read_file [file join $fixtures sample_12_devices.spice]]
-set sample_log [read_file [file join $fixtures sample_12.log]]
+set sample_log [read_file [file join $fixtures sample_12_log.txt]]
 set classified [nakprim::cmrr::classify [nakprim::cmrr::devices $sample_devices]]
 set figures [nakprim::cmrr::read_log $sample_log $classified]
 
