@@ -119,7 +119,7 @@ build/osdi/nakprim_opamp.osdi: veriloga/nakprim_opamp.va veriloga/nakprim_opamp_
 	@test -s $@ || { echo "openvaf left no model: $@"; exit 1; }
 
 # The macromodel's parameters, fitted to the extracted op-amp at tt, 27 C, 0.9 V,
-# outside CI, about 15 s on three cores.
+# outside CI, about a minute on three cores.
 macromodel: pex
 	$(TCLSH) blocks/opamp/macromodel.tcl -workers $(WORKERS)
 

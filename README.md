@@ -177,10 +177,10 @@ Every sample holds the phase margin, UGBW, DC gain and supply current rows at bo
 | rising edge | the output sources at most a fixed current and sinks without a limit |
 | input offset | the instance parameter `offset`, zero by default |
 | common-mode range and output swing | smooth limits whose DC gain falls to 80 dB at the edges that the range bench gives |
-| IBIAS | an exponential diode that sinks 100 nA at 0.380 V, 39.5 mV for each factor of e |
+| IBIAS | an exponential diode that sinks 100 nA at 0.380 V, 39.5 mV for each factor of e, as fitted at a0d8bd7 |
 | supply current | the extracted current less the bias, drawn from VDD in proportion to the current that IBIAS sinks |
 
-`make macromodel` runs the ac, slew and range benches and the deck `blocks/opamp/macromodel_bias.sp`, which prints the voltage at IBIAS and its slope, on the extracted op-amp at tt, 27 C, 0.9 V through `signoff sim` with `blocks/opamp/macromodel.toml`. It fits the model and writes the parameter file with the extracted figures that the model is held against and the run that made them. At 4789b80 it took about two and a half minutes, most of it in the first form of the range bench, which swept its ranges. With the present range bench it took 14 s on three cores. It is not part of CI. A figure that is missing or garbled in a run log fails it with the figure's name.
+`make macromodel` runs the ac, slew and range benches and the deck `blocks/opamp/macromodel_bias.sp`, which prints the voltage at IBIAS and its slope, on the extracted op-amp at tt, 27 C, 0.9 V through `signoff sim` with `blocks/opamp/macromodel.toml`. It fits the model and writes the parameter file with the extracted figures that the model is held against and the run that made them. At a0d8bd7 it took 51 s on three cores, most of it in the 40 mismatch samples that the ac bench runs for the row `cmrr_mismatch`, which the fit does not read. It is not part of CI. A figure that is missing or garbled in a run log fails it with the figure's name.
 
 The gain, both poles and the zero come from the ac bench's loop gain, by least squares on its magnitude and phase from 1 Hz to the first point past -180 degrees. The crossing of the fine sweep counts as a hundred of those points, since an even fit put the crossing 8 % low. A real second pole and a left-half-plane zero can't follow this loop. Near the crossing its gain stands above the one-pole line while its phase lags, which only a peaked pair gives, and fits of a real pole and a zero that held the crossing and the phase margin pushed the zero to infinity. The source current is the rising edge times the bench's 10 pF. The pair's full slew is searched on the model in the slew bench, since the model's peaking speeds its falling edge beyond any closed form, and the script fails if the fitted model's edges are more than 1 % off the extracted ones.
 
@@ -191,40 +191,40 @@ The gain, both poles and the zero come from the ac bench's loop gain, by least s
 xdut vdd 0 inp inn out ibias nakprim_opamp offset=1m
 ```
 
-The table compares the model with the extracted op-amp at tt, 27 C, 0.9 V. The extracted figures come from `make macromodel` at 4789b80, the ranges from the first form of the range bench. The model's come from the ac, slew and range benches on the compiled model at 0.9 V, built as in `tests/macromodel.test`, which holds the first six figures within the tolerances given.
+The table compares the model with the extracted op-amp at tt, 27 C, 0.9 V. The extracted figures come from `make macromodel` at a0d8bd7. The model's come from the ac, slew and range benches on the compiled model at 0.9 V, built as in `tests/macromodel.test`, which holds the first six figures within the tolerances given.
 
 | figure | extracted | model | held within |
 |---|---|---|---|
-| DC gain at 1 Hz | 103.87 dB | 104.16 dB | 1 dB |
-| UGBW | 228.2 kHz | 218.7 kHz | 10 % |
-| phase margin | 83.85 deg | 82.60 deg | 5 deg |
-| supply current | 1.3097 uA | 1.3097 uA | 2 % |
-| rising slew | 43.29 V/ms | 43.29 V/ms | 15 % |
-| falling slew | 40.74 V/ms | 40.74 V/ms | 15 % |
-| gain margin | 6.32 dB | 4.50 dB | not held |
-| settling to 2 mV, rising and falling | 9.41 and 8.26 us | 7.01 and 7.86 us | not held |
-| common-mode range | 0.200 V to the supply | 0.200 V to the supply | not held |
-| output swing | 0.084 to 0.815 V | 0.086 to 0.812 V | not held |
+| DC gain at 1 Hz | 103.47 dB | 103.63 dB | 1 dB |
+| UGBW | 230.2 kHz | 222.9 kHz | 10 % |
+| phase margin | 75.82 deg | 76.69 deg | 5 deg |
+| supply current | 1.3195 uA | 1.3195 uA | 2 % |
+| rising slew | 43.69 V/ms | 43.69 V/ms | 15 % |
+| falling slew | 42.84 V/ms | 42.84 V/ms | 15 % |
+| gain margin | 6.24 dB | 6.26 dB | not held |
+| settling to 2 mV, rising and falling | 9.38 and 7.87 us | 7.76 and 7.61 us | not held |
+| common-mode range | 0.029 V to the supply | 0.030 V to the supply | not held |
+| output swing | 0.088 to 0.810 V | 0.094 to 0.789 V | not held |
 
-The test also runs the script on fixture logs of that run, where a missing or garbled figure must fail and the parameters must be those committed, and holds each parameter within a factor of 1.4 of a hand figure, which a factor of 2 breaks.
+The test also runs the script on fixture logs of that run, where a missing or garbled figure must fail and the parameters must be those committed, and holds each parameter within a factor of 1.4 of a hand figure, which a factor of 2 breaks. At a0d8bd7 `pole2` and `common_mode_low` miss their hand figures, and `tests/misses.txt` lists the three failing cases with their reasons.
 
 | parameter | fitted | hand form | hand |
 |---|---|---|---|
-| `gain` | 108.5 dB | the schematic's gain at 10 mHz in the sizing report, a second simulation | 108.9 dB |
-| `pole1` | 0.770 Hz | g_m1/(2 pi C_C) over the fitted gain, g_m1 = I_T/(2 n kT/q) | 0.732 Hz |
-| `pole2` | 1.84 MHz | g_m9 C_C/(C_N1 C_L), the pole at OUT | 2.48 MHz |
-| `zero` | 343 kHz | g_mc/(C_C2 + C_XM), eq. 9 | 416 kHz |
-| `pair_slew` | 65.0 V/ms | I_T/C_C | 84.4 V/ms |
-| `source_current` | 433 nA | I_10 C_L/(C_L + C_C) | 448 nA |
+| `gain` | 107.2 dB | the schematic's gain at 10 mHz in the sizing report, a second simulation | 107.5 dB |
+| `pole1` | 0.892 Hz | g_m1/(2 pi C_C) over the fitted gain, g_m1 = I_T/(2 n kT/q) | 0.852 Hz |
+| `pole2` | 1.07 MHz | g_m9 C_C/(C_N1 C_L), the pole at OUT | 2.51 MHz |
+| `zero` | 419 kHz | g_mc/(C_C2 + C_XM), eq. 9 | 420 kHz |
+| `pair_slew` | 67.8 V/ms | I_T/C_C | 84.8 V/ms |
+| `source_current` | 437 nA | I_10 C_L/(C_L + C_C) | 452 nA |
 | `bias_voltage` | 0.3799 V | the schematic in the same deck, a second simulation | 0.3799 V |
 | `bias_slope` | 39.5 mV | n kT/q | 34.4 mV |
-| `supply_current` | 1.310 uA | the sum of the branches | 1.28 uA |
-| `common_mode_low` | 0.200 V | the schematic in the range bench, a second simulation | 0.198 V |
-| `swing_low`, `swing_headroom` | 84.4 and 85.5 mV | kT/q ln(I_10/(kT/q (A/10^4 - 1) g_out)), the driver or load as one subthreshold device of 556 nA, with A the schematic's gain and g_out that of the driver and load composites | 67.2 mV |
+| `supply_current` | 1.320 uA | the sum of the branches | 1.28 uA |
+| `common_mode_low` | 0.029 V | the schematic in the range bench, a second simulation | 0.198 V |
+| `swing_low`, `swing_headroom` | 87.7 and 89.7 mV | kT/q ln(I_10/(kT/q (A/10^4 - 1) g_out)), the driver or load as one subthreshold device of 561 nA, with A the schematic's gain and g_out that of the driver and load composites | 71.8 mV |
 
-The small-signal figures are those of the hand figure of the phase margin, run at tt on the extracted netlist, and the currents and n are the sizing report's. The extracted gain holds up to the supply, so the model puts its upper common-mode edge 0.1 V above VDD.
+The fitted column comes from `make macromodel` at a0d8bd7. The small-signal figures are those of the hand figure of the phase margin, run at tt on the extracted netlist of that run, and the currents and n are the sizing report's. The schematic's bias voltage and lower common-mode edge come from a run at 9fbf4e7, before the CMRR mend, which has not been repeated. The extracted gain holds up to the supply, so the model puts its upper common-mode edge 0.1 V above VDD.
 
-The model is fitted at one point. Its loop and edges don't follow process, temperature, supply or bias current, and only the edges of its ranges move with VDD. Its output is a source of 100 ohm behind the fitted pair, so its poles don't follow the load, and its rising edge scales with 1/C_L where the op-amp's scales with 1/(C_L + C_C). It has no noise, no mismatch beyond the offset, no input capacitance or current, and no finite CMRR or PSRR (218 and 114 dB against the extracted 103 and 101 dB). Beyond the crossing the extracted loop falls faster than the pair, so the model's gain margin is lower. On the rising edge the extracted op-amp overshoots by 38 mV and the model by 10 mV, so the model settles sooner.
+The model is fitted at one point. Its loop and edges don't follow process, temperature, supply or bias current, and only the edges of its ranges move with VDD. Its output is a source of 100 ohm behind the fitted pair, so its poles don't follow the load, and its rising edge scales with 1/C_L where the op-amp's scales with 1/(C_L + C_C). It has no noise, no mismatch beyond the offset, no input capacitance or current, and no finite CMRR or PSRR (262 and 113 dB against the extracted 117 and 99 dB at a0d8bd7). On the rising edge the extracted op-amp overshoots by 42 mV and the model by 15 mV, so the model settles sooner.
 
 ### Crossings
 
