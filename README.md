@@ -220,10 +220,10 @@ The test also runs the script on fixture logs of that run, where a missing or ga
 | `bias_voltage` | 0.3799 V | the schematic in the same deck, a second simulation | 0.3799 V |
 | `bias_slope` | 39.5 mV | n kT/q | 34.4 mV |
 | `supply_current` | 1.320 uA | the sum of the branches | 1.28 uA |
-| `common_mode_low` | 0.029 V | the schematic in the range bench, a second simulation | 0.198 V |
+| `common_mode_low` | 0.029 V | the schematic in the range bench, a second simulation | 0.029 V |
 | `swing_low`, `swing_headroom` | 87.7 and 89.7 mV | kT/q ln(I_10/(kT/q (A/10^4 - 1) g_out)), the driver or load as one subthreshold device of 561 nA, with A the schematic's gain and g_out that of the driver and load composites | 71.8 mV |
 
-The fitted column comes from `make macromodel` at a0d8bd7. The small-signal figures are those of the hand figure of the phase margin, run at tt on the extracted netlist of that run, and the currents and n are the sizing report's. The schematic's bias voltage and lower common-mode edge come from a run at 9fbf4e7, before the CMRR mend, which has not been repeated. The extracted gain holds up to the supply, so the model puts its upper common-mode edge 0.1 V above VDD.
+The fitted column comes from `make macromodel` at a0d8bd7. The small-signal figures are those of the hand figure of the phase margin, run at tt on the extracted netlist of that run, and the currents and n are the sizing report's. The schematic's bias voltage and lower common-mode edge come from `signoff sim blocks/opamp/macromodel.toml bias range --schematic --corner tt --at temp=27 --at vdd=0.9 -j 2` at 0c17283. With the replica, the tail and the fold sources fall together as the common mode falls, so the gain holds 80 dB down to 0.029 V at tt. The extracted gain holds up to the supply, so the model puts its upper common-mode edge 0.1 V above VDD.
 
 The model is fitted at one point. Its loop and edges don't follow process, temperature, supply or bias current, and only the edges of its ranges move with VDD. Its output is a source of 100 ohm behind the fitted pair, so its poles don't follow the load, and its rising edge scales with 1/C_L where the op-amp's scales with 1/(C_L + C_C). It has no noise, no mismatch beyond the offset, no input capacitance or current, and no finite CMRR or PSRR (262 and 113 dB against the extracted 117 and 99 dB at a0d8bd7). On the rising edge the extracted op-amp overshoots by 42 mV and the model by 15 mV, so the model settles sooner.
 
