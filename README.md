@@ -233,7 +233,7 @@ The model is fitted at one point. Its loop and edges don't follow process, tempe
 
 The crossings were run before the CMRR mend and not again after it. The area is that of the bounding box. The cells alone take about 19,350 um2 after the CMRR mend (17,900 um2 before), which leaves almost nothing of the 20,000 um2 for the channels and gaps, so the compact cells must come first. The MiM array spends 35 units of area on 11 units of capacitance, the output load and fold sources leave much of their n-well empty beside their upper rows, and the mirror's long lower row sets the width of the lowest row.
 
-The planted fault `input_upper_as_lower` passes the gain row. Since the CMRR mend it gives the upper devices the lower ones' 10/3 um fingers, which raises the gain. After extraction its least gain is 99.9 dB at ss, 85 C, 0.81 V against 97.7 dB without it at fs, -40 C, 0.81 V (`signoff sim signoff/opamp.toml ac` on a patched copy at 0c17283), so it stays on the list of open items. `doc/studies/input_upper_as_lower.rst` gives the schematic's figures and the variants that were tried.
+The planted fault `input_upper_as_lower` passes the gain row. Since the CMRR mend it gives the upper devices the lower ones' 10/3 um fingers, which raises the gain. After extraction its least gain is 99.9 dB at ss, 85 C, 0.81 V against 97.7 dB without it at fs, -40 C, 0.81 V (`signoff sim signoff/opamp.toml ac` on a copy of 202cf57 with the fault's patch), so it stays on the list of open items. `doc/studies/input_upper_as_lower.rst` gives the schematic's figures and the variants that were tried.
 
 ### Datasheet
 
