@@ -92,6 +92,24 @@ test attempts-missing-removed "a graft that drops a device the netlist lacks fai
 } -returnCodes error -result {attempts: the netlist has no finger of MB1L}
 
 # 16 + 2 x 4 x 1 + 2 x 3.5 x 4 + 5 + 2 x 12 x 5 + 2 x 3 x 15 + 12 x 6 = 339, the MiM unit left out
+test attempts-gate "a gate edit moves the gate of every finger of the device, and no other" -body {
+    set text [nakprim::attempts::edit $small_before {gate MT VT} $small_kept]
+    list [lsearch -all -inline [split $text \n] "XMT_*"] [llength [lsearch -all [split $text \n] "XMB1*IBIAS*"]]
+} -result {{{XMT_1 TAIL VT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4} {XMT_2 TAIL VT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4}} 3}
+
+test attempts-gate-missing "a gate edit of a device that the netlist lacks fails" -body {
+    nakprim::attempts::edit $small_before {gate M5 VT} $small_kept
+} -returnCodes error -result "attempts: the netlist has no finger of M5"
+
+test attempts-add "an add edit puts its lines before the end of the subcircuit" -body {
+    set text [nakprim::attempts::edit $small_before {add {"XMR_1 R VT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4"}} $small_kept]
+    lrange [split $text \n] end-2 end
+} -result {{XCC1_1 XB OUT sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2} {XMR_1 R VT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4} {.ends small}}
+
+test attempts-add-two-ends "an add edit into a text of two subcircuits fails" -body {
+    nakprim::attempts::edit "$small_before\n$small_kept" {add {"XMR_1 R VT VSS VSS x w=1 l=1"}} $small_kept
+} -returnCodes error -result "attempts: the netlist has 2 .ends lines, not one"
+
 test attempts-gate-area "the gate area of the small netlist is the hand sum" -body {
     nakprim::attempts::gate_area [write_file [file join $scratch small.spice] $small_before]
 } -result 339.0

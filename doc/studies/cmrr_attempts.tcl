@@ -12,7 +12,8 @@ namespace eval ::nakprim::attempts {
     # An edit {fingers DEVICE N W L} gives the device N fingers of W x L on the nets
     # of its first finger. An edit {graft REMOVED ADDED} drops the removed devices
     # and puts the kept netlist's lines of the added ones where the first dropped
-    # finger stood.
+    # finger stood. An edit {gate DEVICE NET} moves every finger's gate to the net,
+    # and {add LINES} puts new device lines before the subcircuit's end.
     variable attempts {
         before {base before edits {}}
         longer_tail {base before edits {{fingers MT 4 14 16}}}
@@ -20,6 +21,43 @@ namespace eval ::nakprim::attempts {
             {fingers M3L 16 12 10} {fingers M4L 16 12 10} {fingers M7L 2 4 20} {fingers M8L 2 4 20}}}
         replica {base before edits {{graft {MB1L MB1U} {MR MR1L MR1U MR2L MR2U}}}}
         kept {base kept edits {}}
+        regulated_tail {base before edits {
+            {fingers M1L 12 10 3} {fingers M2L 12 10 3} {gate MT VT}
+            {add {
+                "XMR_1 R VT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4"
+                "XMR1L_1 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1"
+                "XMR1L_2 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1"
+                "XMR1L_3 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1"
+                "XMR1L_4 XR1 INN R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1"
+                "XMR1U_1 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR1U_2 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR1U_3 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR1U_4 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR1U_5 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR1U_6 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR1U_7 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR1U_8 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR1U_9 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR1U_10 VT INN XR1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2L_1 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1"
+                "XMR2L_2 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1"
+                "XMR2L_3 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1"
+                "XMR2L_4 XR2 INP R VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1"
+                "XMR2U_1 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2U_2 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2U_3 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2U_4 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2U_5 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2U_6 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2U_7 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2U_8 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2U_9 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMR2U_10 VT INP XR2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5"
+                "XMB5L_1 XB5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6"
+                "XMB5L_2 XB5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6"
+                "XMB5U_1 VT VBP XB5 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2"
+                "XMB5U_2 VT VBP XB5 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2"
+            }}}}
     }
 
     # Mismatch samples at tt, 27 C, 0.9 V
@@ -45,7 +83,9 @@ namespace eval ::nakprim::attempts {
     variable window_corners {tt ss ff sf fs}
     variable window_temperatures {-40 27 85}
     variable window_devices {MT n M1U n M2U n M9U n M10U p}
-    variable replica_devices {MR n MR1U n MR2U n}
+    # As in the sizing report's rule, the replica halves are left out, since the
+    # op-amp keeps its gain when they lose their headroom.
+    variable replica_devices {MR n}
     variable centre 550
     variable least_margin 25
     variable range_points {200 810 5}
@@ -144,6 +184,31 @@ proc ::nakprim::attempts::edit {text change kept} {
                 }
             }
         }
+        gate {
+            if {[llength $change] != 3} {
+                error "attempts: the edit '$change' is not {gate DEVICE NET}"
+            }
+            lassign $change - device net
+            set found [finger_indices $lines $device]
+            if {![llength $found]} {
+                error "attempts: the netlist has no finger of $device"
+            }
+            set added {}
+            foreach index $found {
+                set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+                lappend added [join [lreplace $fields 2 2 $net] " "]
+            }
+        }
+        add {
+            if {[llength $change] != 2 || ![llength [lindex $change 1]]} {
+                error "attempts: the edit '$change' is not {add LINES}"
+            }
+            set found [lsearch -all -regexp $lines {^\.ends}]
+            if {[llength $found] != 1} {
+                error "attempts: the netlist has [llength $found] .ends lines, not one"
+            }
+            set added [concat [lindex $change 1] [list [lindex $lines [lindex $found 0]]]]
+        }
         default {
             error "attempts: unknown edit '[lindex $change 0]'"
         }
@@ -195,11 +260,21 @@ proc ::nakprim::attempts::change_words {name} {
     }
     set words {}
     foreach change [dict get $spec edits] {
-        if {[lindex $change 0] eq "fingers"} {
-            lassign $change - device count width length
-            lappend words "$device as $count of $width/$length"
-        } else {
-            lappend words "[join [lindex $change 1] { and }] dropped for [join [lindex $change 2] {, }] of the kept netlist"
+        switch -- [lindex $change 0] {
+            fingers {
+                lassign $change - device count width length
+                lappend words "$device as $count of $width/$length"
+            }
+            graft {
+                lappend words "[join [lindex $change 1] { and }] dropped for [join [lindex $change 2] {, }] of the kept netlist"
+            }
+            gate {
+                lappend words "the gate of [lindex $change 1] at [lindex $change 2]"
+            }
+            add {
+                set names [lsort -unique [lmap line [lindex $change 1] {regsub {^X(\w+?)_\d+ .*$} $line {\1}}]]
+                lappend words "[join $names {, }] added"
+            }
         }
     }
     join $words ", "
@@ -633,7 +708,8 @@ proc ::nakprim::attempts::report {results run} {
     # Window
     append text "## Common-mode window of the follower at $low_supply V\n\n"
     append text "The common mode ran from 0.30 to 0.80 V in 10 mV steps. "
-    append text "A point is inside where the loop gain at 1 Hz is at least 80 dB and MT, M1U, M2U, M9U and M10U, with MR, MR1U and MR2U where the replica is, keep 4 kT/q across them. "
+    append text "A point is inside where the loop gain at 1 Hz is at least 80 dB and MT, M1U, M2U, M9U and M10U, with MR where the replica is, keep 4 kT/q across them. "
+    append text "As in the sizing report's rule, the replica halves are left out, since the op-amp keeps its gain when they lose their headroom. "
     append text "The margin is the lesser of 0.55 V less the low edge and the high edge less 0.55 V, and it must be at least $least_margin mV.\n\n"
     set rows {}
     foreach name [dict keys $attempts] {
