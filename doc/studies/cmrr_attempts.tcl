@@ -60,9 +60,12 @@ namespace eval ::nakprim::attempts {
             }}}}
     }
 
-    # Mismatch samples at tt, 27 C, 0.9 V
+    # Mismatch samples at tt, 27 C, 0.9 V, and at the low-supply points where the
+    # replica's headroom is least, for the attempts with a replica and before
     variable samples 40
     variable cmrr_limit 70.0
+    variable low_points {{sf -40 0.81} {sf 85 0.81}}
+    variable low_attempts {before replica kept regulated_tail}
 
     # Points of the ac bench, and the sense of each figure's worst
     variable corners {tt ss ff sf fs tt_passive_low tt_passive_high ss_passive_low}
@@ -641,6 +644,8 @@ proc ::nakprim::attempts::place {key} {
 
 proc ::nakprim::attempts::report {results run} {
     variable attempts
+    variable low_points
+    variable low_attempts
     variable samples
     variable cmrr_limit
     variable ac_figures
@@ -682,6 +687,24 @@ proc ::nakprim::attempts::report {results run} {
     }
     append text [::nakprim::sizing::table [list attempt "least CMRR (dB)" sample "mean CMRR (dB)" \
         "samples under [format %g $cmrr_limit] dB" "offset sigma (mV)"] $rows]
+    append text \n
+
+    append text "The same samples ran at the low-supply points where VBP or the replica tail's gate comes nearest the tail node, for the netlist before the mend and the attempts with a replica.\n\n"
+    set rows {}
+    foreach name [dict keys $attempts] {
+        if {$name ni $low_attempts} {
+            continue
+        }
+        foreach point $low_points {
+            lassign $point corner celsius volts
+            set low [dict get $results $name low $point]
+            lassign [dict get $low least] least sample
+            lappend rows [list `$name` "$corner, $celsius C, $volts V" [format %.2f $least] $sample \
+                [format %.2f [dict get $low mean]] [dict get $low under]]
+        }
+    }
+    append text [::nakprim::sizing::table [list attempt point "least CMRR (dB)" sample "mean CMRR (dB)" \
+        "samples under [format %g $cmrr_limit] dB"] $rows]
     append text \n
 
     # Points
@@ -810,7 +833,7 @@ proc ::nakprim::attempts::findings {results} {
             lappend range $name
         }
     }
-    set text "[string totitle [named $cmrr] 0 0] [verb $cmrr] [format %g $cmrr_limit] dB in every sample. "
+    set text "[string totitle [named $cmrr] 0 0] [verb $cmrr] [format %g $cmrr_limit] dB in every sample at tt, 27 C, 0.9 V. "
     append text "[string totitle [named $window] 0 0] [verb $window] the window's $least_margin mV margin at every point, "
     append text "and [named $range] [verb $range] the follower range from [format %.2f [expr {$range_floor/1000.0}]] V at every point."
 }
@@ -822,6 +845,8 @@ proc ::nakprim::attempts::verb {names} {
 # Runs
 proc ::nakprim::attempts::main {args} {
     variable attempts
+    variable low_points
+    variable low_attempts
     variable before
     variable kept
     variable config
@@ -873,6 +898,21 @@ proc ::nakprim::attempts::main {args} {
     ::nakprim::mc::seed [dict get $template_samples 1] 1
     lassign [signoff_folders $point_out] points signoff_samples
 
+    # Sample decks at the low-supply points
+    set low_templates [dict create]
+    foreach point $low_points {
+        lassign $point corner celsius volts
+        set out [file join $build signoff_low_${corner}_$celsius]
+        ::nakprim::crossings::run_sim "attempts: samples at $corner, $celsius C" \
+            [list signoff sim $config $bench --schematic --corner $corner --at temp=$celsius --at vdd=$volts --samples 2 --out $out] $out
+        lassign [signoff_folders $out 0] - found
+        if {![dict exists $found 1]} {
+            error "attempts: $out has no sample 1"
+        }
+        ::nakprim::mc::seed [dict get $found 1] 1
+        dict set low_templates $point [list [::nakprim::read_text [file join [dict get $found 1] run.sp] deck] [init_folder $out]]
+    }
+
     # Jobs
     set jobs [dict create]
     set runs [file normalize [file join $build runs]]
@@ -890,6 +930,17 @@ proc ::nakprim::attempts::main {args} {
             file copy [file join $source run.sp] [file join $folder run.sp]
             file copy $path [file join $folder cells.spice]
             dict set jobs "$name point $key" [list $folder $point_init]
+        }
+        if {$name in $low_attempts} {
+            dict for {point entry} $low_templates {
+                lassign $entry low_template low_init
+                for {set sample 1} {$sample <= $samples} {incr sample} {
+                    set folder [file join $runs $name low [join $point _] sample_$sample]
+                    write [file join $folder run.sp] [sample_deck $low_template $sample]
+                    file copy $path [file join $folder cells.spice]
+                    dict set jobs "$name low $point $sample" [list $folder $low_init]
+                }
+            }
         }
         foreach corner $window_corners {
             set section [dict get $::nakprim::sizing::corners $corner]
@@ -927,6 +978,19 @@ proc ::nakprim::attempts::main {args} {
         set values [lmap pair $cmrr {lindex $pair 0}]
         dict set results $name mismatch [dict create least [pick $cmrr min] mean [::nakprim::mc::mean $values] \
             under [count_under $values $cmrr_limit] sigma [::nakprim::sizing::sigma $offsets]]
+        if {$name ni $low_attempts} {
+            continue
+        }
+        foreach point $low_points {
+            set cmrr {}
+            for {set sample 1} {$sample <= $samples} {incr sample} {
+                set figures [read_log [file join $runs $name low [join $point _] sample_$sample] {cmrr_db}]
+                lappend cmrr [list [dict get $figures cmrr_db] $sample]
+            }
+            set values [lmap pair $cmrr {lindex $pair 0}]
+            dict set results $name low $point [dict create least [pick $cmrr min] mean [::nakprim::mc::mean $values] \
+                under [count_under $values $cmrr_limit]]
+        }
     }
 
     # Points
