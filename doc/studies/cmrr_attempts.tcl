@@ -905,7 +905,12 @@ proc ::nakprim::attempts::main {args} {
         set out [file join $build signoff_low_${corner}_$celsius]
         ::nakprim::crossings::run_sim "attempts: samples at $corner, $celsius C" \
             [list signoff sim $config $bench --schematic --corner $corner --at temp=$celsius --at vdd=$volts --samples 2 --out $out] $out
-        lassign [signoff_folders $out 0] - found
+        set all [::nakprim::crossings::folders $out $bench 1]
+        set key [::nakprim::crossings::point $corner $celsius $volts]
+        if {![dict exists $all $key]} {
+            error "attempts: $out has no run at [::nakprim::crossings::describe $key]"
+        }
+        set found [dict get $all $key]
         if {![dict exists $found 1]} {
             error "attempts: $out has no sample 1"
         }
