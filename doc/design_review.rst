@@ -389,13 +389,14 @@ misses and the reviewer's findings, with the run that covers each.
        70 dB (61.6 dB least before the mend).
      - serious
      - Not mended. The design row judges tt, where the mend holds. A tail
-       regulated by its replica held sf, -40 C, 0.81 V but lost the tracking at
-       sf, 85 C, 0.81 V, where the replica tail's gate sits only 22 mV above R
-       (*CMRR attempts*). A level shift between the replica's drain and the tail's
-       gate would answer both, and has not been built.
+       regulated by its replica held sf, -40 C, 0.81 V (75.40 dB least) but fell to
+       65.16 dB least at sf, 85 C, 0.81 V on the schematic (*CMRR attempts*). A
+       level shift between the replica's drain and the tail's gate would answer
+       both, and has not been built.
      - ``tclsh doc/studies/cmrr_mc.tcl -samples 40 -corner sf -temp -40 -vdd 0.81``
-       on the extracted op-amp, and the review's own decks, which are not kept in
-       the project.
+       on the extracted op-amp (61.42 dB least, 17 of 40 under 70 dB),
+       ``tclsh doc/studies/cmrr_attempts.tcl`` on the schematic, and the review's
+       own decks, which are not kept in the project.
    * - 22.2
      - The replica halves MR1 and MR2 keep less than V_X + 4 kT/q across them at
        sf, 85 C (0.107 V against 0.167 V), ss, -40 C (0.076 V against 0.101 V)
@@ -431,7 +432,7 @@ window at 0.81 V no narrower than before (30 mV at fs, -40 C). With 120 fF added
 at N1 the model kept 55.0 degrees of phase margin, where the first design fell to
 32 degrees.
 
-The review of the CMRR mend, which gave rows 22.1 to 22.4, also found the common-mode window at 0.81 V held with
-50 mV at fs, -40 C (30 mV before), the follower within 2 mV of its input from
+The review of the CMRR mend, which gave rows 22.1 to 22.4, also found the
+common-mode window at 0.81 V held with 50 mV at fs, -40 C (30 mV before), the follower within 2 mV of its input from
 0.30 V up at 0.81 V at every process and temperature, no extra loop through the
 replica, and VBP held within 90 mV on a follower step from 0.35 to 0.75 V.

@@ -69,13 +69,13 @@ Before the mend the estimate follows the simulated CMRR where the imbalance is l
 
 ## The mend
 
-Three ways to raise the rejection were tried on the schematic first, each over the same 40 samples, and *CMRR attempts* (`doc/studies/cmrr_attempts.md`, written by `tclsh doc/studies/cmrr_attempts.tcl`) gives each one's CMRR, offset, every ac row at the 72 points, the common-mode window at 0.81 V and the follower's range. A longer tail and larger fold sources and mirror raised the least CMRR by about 4 dB only. The tail's V_A grows little beyond 4 um, and the fold sources' and mirror's imbalance is not the only term.
+Three ways to raise the rejection were tried on the schematic first, each over the same 40 samples, and *CMRR attempts* (`doc/studies/cmrr_attempts.md`, written by `tclsh doc/studies/cmrr_attempts.tcl`) gives each one's CMRR, offset, every ac row at the 72 points, the common-mode window at 0.81 V and the follower's range. On the schematic the netlist before the mend gave a least CMRR of 58.98 dB with 20 of 40 samples under 70 dB. A tail of 4 fingers of 14/16 um gave 63.15 dB with 8 under, and fold sources and a mirror of four and nearly two times the area gave 63.26 dB with 10 under, at 3,020 um2 more gate. The tail's V_A grows little beyond 4 um, and the fold sources' and mirror's imbalance is not the only term. The longer tail also took the common-mode window at fs, -40 C, 0.81 V to 10 mV and the loop into instability at fs, 27 C, 0.99 V on the schematic, which was not looked into further.
 
-The kept mend removes the tail's term instead. VBP, which sets the fold sources and the output load, was made by an NMOS copy of IBIAS into a PMOS composite diode. A replica of the tail and the input pair now feeds that diode. The replica tail MR (two fingers of the tail's device) sits under two composite halves MR1 and MR2, with their gates at INN and INP and their drains at VBP. A common-mode step moves the replica's source R as it moves TAIL, so the replica's current, and with it the fold sources' and the output load's, changes by the same share as the tail's, and the step no longer reaches N1 through the imbalance. The halves run at half the input pair's current density, which keeps R within a few millivolts of TAIL (0.9 mV at tt on the schematic), so that MR leaves saturation no earlier than MT. With the replica alone the least CMRR was about 67 dB on the schematic, set by the pair's own output conductance under mismatch, and the input pair's lower devices went from 8 fingers of 5/1 um to 12 of 10/3 um a side, nine times their area at the same W/L. Their upper devices keep their size, since four times their drain width at XA and XB cost 15 degrees of phase margin.
+The kept mend removes the tail's term instead. VBP, which sets the fold sources and the output load, was made by an NMOS copy of IBIAS into a PMOS composite diode. A replica of the tail and the input pair now feeds that diode. The replica tail MR (two fingers of the tail's device) sits under two composite halves MR1 and MR2, with their gates at INN and INP and their drains at VBP. A common-mode step moves the replica's source R as it moves TAIL, so the replica's current, and with it the fold sources' and the output load's, changes by the same share as the tail's, and the step no longer reaches N1 through the imbalance. The halves run at half the input pair's current density, which keeps R within a few millivolts of TAIL (0.9 mV at tt on the schematic), so that MR leaves saturation no earlier than MT. With the replica alone the least CMRR was 61.89 dB with 3 samples under 70 dB and a mean of 79.86 dB, the rest set mainly by the pair's own output conductance under mismatch, so the input pair's lower devices went from 8 fingers of 5/1 um to 12 of 10/3 um a side, nine times their area at the same W/L. The kept design gave 70.26 dB least and 83.51 dB mean on the schematic. Their upper devices keep their size, since four times their drain width at XA and XB cost 15 degrees of phase margin.
 
 After the mend the tail's term in the estimate is 28 to 88 dB under the simulated figure, so it no longer matters, and what remains is still larger in the samples of large e. The design row holds all 40 samples after extraction. Every binding row holds at the 72 points after extraction, with the least phase margin 67.2 degrees at ss_passive_low, -40 C, 0.81 V (71.3 before), and the common-mode window at 0.81 V keeps 50 mV at its narrowest (30 mV before). The sizing report gives the window and the headroom.
 
-The mend does not hold at sf, -40 C, 0.81 V. There VBP sits at 0.155 V, under the tail node at 0.18 V, so the replica halves have 7 mV across them, R is held under VBP and no longer follows the common mode. `tclsh doc/studies/cmrr_mc.tcl -samples 40 -corner sf -temp -40 -vdd 0.81` gave a least of 61.42 dB and a mean of 72.53 dB after the mend, with 17 of 40 samples under 70 dB, against 57.95 dB, 70.70 dB and 25 samples before it. The estimate is within -1.4 to +5.2 dB of the simulated figure there, which shows that the tail's term is back. The design row judges tt alone, so this is no row's failure, and it is row 22.1 of the design review. A tail regulated by its own replica held that point on the schematic but lost its headroom at sf, 85 C, 0.81 V (*CMRR attempts*).
+The mend does not hold at sf, -40 C, 0.81 V. There VBP sits at 0.155 V, under the tail node at 0.18 V, so the replica halves have 7 mV across them, R is held under VBP and no longer follows the common mode. `tclsh doc/studies/cmrr_mc.tcl -samples 40 -corner sf -temp -40 -vdd 0.81` gave a least of 61.42 dB and a mean of 72.53 dB after the mend, with 17 of 40 samples under 70 dB, against 57.95 dB, 70.70 dB and 25 samples before it. The estimate is within -1.4 to +5.2 dB of the simulated figure there, which shows that the tail's term is back. The design row judges tt alone, so this is no row's failure, and it is row 22.1 of the design review. *CMRR attempts* gives the same on the schematic, 60.97 dB least with 17 samples under 70 dB. A tail regulated by its own replica, whose gate is set so that the replica tail carries a fixed 50 nA from a PMOS source, held that point with 75.40 dB least but lost the rejection at sf, 85 C, 0.81 V, 65.16 dB least with 6 samples under, where an operating-point run that is not kept in the project put the replica tail's gate only 22 mV above R. It also drew 1.442 uA at fs, 85 C, 0.99 V. A level shift between the replica's drain and the tail's gate would answer both points, and has not been built.
 
 ## A correction
 
