@@ -20,6 +20,7 @@ RUN_COMMAND = "signoff run signoff/opamp.toml"
 RANGE_FIGURES = ("cm_low_v", "cm_high_v", "swing_low_v", "swing_high_v")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 POINT = re.compile(r"^(\S+) temp=(-?[0-9.]+) vdd=([0-9.]+)$")
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 FOLDER = re.compile(r"^(.+)_temp_(-?[0-9.]+)_vdd_([0-9.]+)$")
 
 DESCRIPTION = """\
@@ -182,7 +183,24 @@ def specification(report_path, names, values_path, values, table_path, table):
                           f"where {table_path} gives its row '{line['Row']}' in {line['Unit']}")
         row = {"name": name, "about": line["Row"], "unit": line["Unit"], "sense": line["sense"],
                "limit": line["limit"], "stretch": line["stretch"]}
-        if len(entries) == 1:
+        samples = [SAMPLE.match(entry["where"].strip()) for entry in entries]
+        if len(entries) > 1 and any(samples):
+            # A design row of our own holds every mismatch sample at one corner.
+            if not all(samples):
+                raise Refusal(f"{values_path}: row {name} mixes mismatch samples and points")
+            corners = {match.group(1) for match in samples}
+            if len(corners) != 1:
+                raise Refusal(f"{values_path}: row {name} has samples at {', '.join(sorted(corners))}")
+            numbers = [int(match.group(2)) for match in samples]
+            if sorted(numbers) != list(range(1, len(numbers) + 1)):
+                raise Refusal(f"{values_path}: row {name} has samples {' '.join(str(number) for number in numbers)}, not 1 to {len(numbers)}")
+            worst = worst_of(entries, line["sense"])
+            row["single"] = False
+            row["sampled"] = len(entries)
+            row["typical"] = statistics.mean(entry["value"] for entry in entries)
+            row["worst"] = worst["value"]
+            row["where"] = f"{SAMPLE.match(worst['where'].strip()).group(1)}, sample {SAMPLE.match(worst['where'].strip()).group(2)} of {len(entries)}"
+        elif len(entries) == 1:
             row["single"] = True
             row["typical"] = row["worst"] = entries[0]["value"]
             row["where"] = entries[0]["where"]
@@ -448,12 +466,24 @@ def save_figure(plt, figure, path):
     save_small(Image.open(buffer), path)
 
 
-def save_layout(source, path, width=900):
+# A taller layout takes more bytes at the same width, so the picture is narrowed in
+# fixed steps until it fits, and fails at the last step.
+LAYOUT_WIDTHS = (900, 800, 700, 600)
+
+
+def save_layout(source, path):
     from PIL import Image
     image = Image.open(source)
-    if image.width > width:
-        image = image.resize((width, round(image.height * width / image.width)), Image.LANCZOS)
-    save_small(image, path)
+    for width in LAYOUT_WIDTHS:
+        scaled = image
+        if image.width > width:
+            scaled = image.resize((width, round(image.height * width / image.width)), Image.LANCZOS)
+        if width == LAYOUT_WIDTHS[-1]:
+            save_small(scaled, path)
+            return
+        scaled.convert("RGB").quantize(colors=64).save(path, optimize=True)
+        if os.path.getsize(path) <= SIZE_LIMIT:
+            return
 
 
 def footer(figure, run):
@@ -649,16 +679,21 @@ def main():
     for row in rows:
         unit = row["unit"]
         name = f"`{row['name']}`" + (" (stretch)" if row["stretch"] else "")
-        spec_rows.append([name, row["about"], limit(row), f"{show(row['typical'])} {unit}",
+        typical = f"{show(row['typical'])} {unit}" + (f", mean of {row['sampled']} samples" if row.get("sampled") else "")
+        spec_rows.append([name, row["about"], limit(row), typical,
                           f"{show(row['worst'])} {unit}", row["where"], status(row)])
+    sampled = [row for row in rows if row.get("sampled")]
     parts += ["## Specification",
-              f"Each row but the offset and the area is judged at {count(points, 'point')}, "
+              f"Each row but the offset, the area and any row of mismatch samples is judged at {count(points, 'point')}, "
               f"{'the' if points == len(corners) * len(temps) * len(vdds) else 'out of the'} corners "
               f"{', '.join(corners)} each at {', '.join(f'{value:g}' for value in temps)} C and "
               f"{', '.join(f'{value:g}' for value in vdds)} V. "
               f"The worst value over those points is given with the point where it occurs. The typical value is "
               f"the one at {describe(TYPICAL)}. The offset row is the sigma of {len(samples)} mismatch samples at tt, "
-              f"and the area row has one value. Stretch rows are measured and printed but gate nothing. {named}",
+              f"and the area row has one value. "
+              + "".join(f"The row `{row['name']}` must hold in every one of {row['sampled']} mismatch samples at tt, "
+                        f"and its typical column is their mean. " for row in sampled)
+              + f"Stretch rows are measured and printed but gate nothing. {named}",
               table(["row", "what", "limit", f"typical, {describe(TYPICAL)}", "worst", "where", "status"], spec_rows)]
 
     # Range section

@@ -237,7 +237,7 @@ The planted fault `input_upper_as_lower` passes the gain row. Since the CMRR men
 
 ### Datasheet
 
-`make datasheet` writes the op-amp's datasheet, `build/datasheet/nakprim_opamp.md`, with its plots and the layout picture beside it as PNG files. It reads the last `signoff run signoff/opamp.toml` from `build/signoff/opamp`, its report, values and table and the run folders of the ac, slew and offset benches, and never starts that run itself. From them it gives the specification table with the typical value at tt, 27 C, 0.9 V and the worst value with its point, the loop gain at tt and at the point of least phase margin, the slew step at tt and the histogram of the 40 offset samples, beside the 500-sample sigma of *The op-amp under mismatch*. It also takes the layout picture from `make pictures` and runs the range bench. The generator, `scripts/datasheet.py`, runs under `PLOT_PYTHON` (default `/usr/bin/python3`). A missing or garbled input fails it with the file's name, and so does an input of the sign-off run that has changed since the run. Every figure names the run that made it. `tests/datasheet.test` runs it on the small run under `tests/fixtures/datasheet`.
+`make datasheet` writes the op-amp's datasheet, `build/datasheet/nakprim_opamp.md`, with its plots and the layout picture beside it as PNG files. It reads the last `signoff run signoff/opamp.toml` from `build/signoff/opamp`, its report, values and table and the run folders of the ac, slew and offset benches, and never starts that run itself. From them it gives the specification table with the typical value at tt, 27 C, 0.9 V and the worst value with its point, the loop gain at tt and at the point of least phase margin, the slew step at tt and the histogram of the 40 offset samples, beside the 500-sample sigma of *The op-amp under mismatch*. It also takes the layout picture from `make pictures` and runs the range bench. A row of mismatch samples, such as `cmrr_mismatch`, is given with the mean of its samples as the typical value and its least sample as the worst. The layout picture is narrowed from 900 px in steps of 100 px until it is under 50 KB, and fails at 600 px. The generator, `scripts/datasheet.py`, runs under `PLOT_PYTHON` (default `/usr/bin/python3`). A missing or garbled input fails it with the file's name, and so does an input of the sign-off run that has changed since the run. Every figure names the run that made it. `tests/datasheet.test` runs it on the small run under `tests/fixtures/datasheet`.
 
 The range bench, `benches/range.sp`, holds OUT with a servo on INN and reads the DC gain, from the input error to OUT at 1 mHz, far below the dominant pole. The input common-mode range ends where that gain falls under 80 dB, the limit of the gain row, with OUT at 0.55 V, and the output swing ends there with both inputs at 0.55 V. A common-mode range whose gain holds up to the supply ends at the supply. No row uses the bench, so `make datasheet` runs it through `signoff sim` with `blocks/opamp/datasheet.toml`, which includes `signoff/opamp.toml` and adds the bench, at every corner, temperature and supply of the specification and `ss_passive_low`, 72 points. `tests/range_bench.test` runs it on behavioural op-amps whose four edges are worked out by hand and holds each within 3 mV.
 
