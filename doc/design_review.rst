@@ -425,6 +425,15 @@ misses and the reviewer's findings, with the run that covers each.
      - minor
      - It holds after extraction with 71.39 dB.
      - ``signoff run signoff/opamp.toml``, stretch row ``psrr``.
+   * - 22.5
+     - After the mend the least phase margin of the crossings is 64.66 degrees at
+       sf_passive_low, -40 C, 0.81 V, 2.5 degrees under that of ss_passive_low,
+       the crossing that CI keeps.
+     - minor
+     - Not mended. Both hold the 55 degree target. Adding sf_passive_low to the
+       corners of ``signoff/opamp.toml`` is left to the next issue that changes
+       the layout.
+     - ``make crossings``, *Crossing runs after extraction*.
 
 The reviewer found no second stable state, no start-up failure at any corner,
 temperature or supply with the supply ramped over 1 us to 1 ms, and a common-mode

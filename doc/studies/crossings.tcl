@@ -406,9 +406,9 @@ proc ::nakprim::crossings::simulate {study out workers} {
     set spec [dict get $studies $study]
     set command [list signoff sim [dict get $spec config] $study -j $workers --out $out \
         --corner [join [corners $study] ,] --at temp=[join $temperatures ,] --at vdd=[join $supplies ,]]
-    if {[dict exists $spec samples]} {
-        lappend command --samples [dict get $spec samples]
-    }
+    # A study without samples asks for none, since the op-amp's configuration holds a
+    # sampled design row that signoff would otherwise run at every crossing.
+    lappend command --samples [expr {[dict exists $spec samples] ? [dict get $spec samples] : 0}]
     run_sim "crossings: $study" $command $out
 }
 

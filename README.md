@@ -229,9 +229,9 @@ The model is fitted at one point. Its loop and edges don't follow process, tempe
 
 ### Crossings
 
-`make crossings` runs the ac bench at the 40 crossings of process, passives, temperature and supply that the locked corners leave out, and the primitive samples' benches at 20, on the extracted netlists, and writes *Crossing runs after extraction* with the run that made it. It is not part of CI. Every binding row holds at every crossing, and the least phase margin is at `ss_passive_low`, -40 C, 0.81 V, which CI therefore keeps. *The crossing runs* gives the findings, and `doc/studies/phase_margin_hand.tcl` works out the phase margin by hand at that point. It reads the fingers from a flat netlist, so give it `build/extracted/nakprim_opamp.joined.spice` rather than the split view.
+`make crossings` runs the ac bench at the 40 crossings of process, passives, temperature and supply that the locked corners leave out, and the primitive samples' benches at 20, on the extracted netlists, and writes *Crossing runs after extraction* with the run that made it. It is not part of CI. Before the CMRR mend every binding row held at every crossing, and the least phase margin was at `ss_passive_low`, -40 C, 0.81 V, which CI therefore keeps. After the mend, `make crossings` at ea3dd08 (with the study's own change, which asks for no mismatch samples) finds every binding row held again, but the least phase margin is 64.66 degrees at `sf_passive_low`, -40 C, 0.81 V, 2.5 degrees under `ss_passive_low`'s 67.2 degrees, and the least gain margin 5.42 dB at `sf_passive_low`, -40 C, 0.99 V. CI does not run `sf_passive_low`. *The crossing runs* gives the findings, and `doc/studies/phase_margin_hand.tcl` works out the phase margin by hand at that point. It reads the fingers from a flat netlist, so give it `build/extracted/nakprim_opamp.joined.spice` rather than the split view.
 
-The crossings were run before the CMRR mend and not again after it. The area is that of the bounding box. The cells alone take about 19,350 um2 after the CMRR mend (17,900 um2 before), which leaves almost nothing of the 20,000 um2 for the channels and gaps, so the compact cells must come first. The MiM array spends 35 units of area on 11 units of capacitance, the output load and fold sources leave much of their n-well empty beside their upper rows, and the mirror's long lower row sets the width of the lowest row.
+The area is that of the bounding box. The cells alone take about 19,350 um2 after the CMRR mend (17,900 um2 before), which leaves almost nothing of the 20,000 um2 for the channels and gaps, so the compact cells must come first. The MiM array spends 35 units of area on 11 units of capacitance, the output load and fold sources leave much of their n-well empty beside their upper rows, and the mirror's long lower row sets the width of the lowest row.
 
 The planted fault `input_upper_as_lower` passes the gain row. Since the CMRR mend it gives the upper devices the lower ones' 10/3 um fingers, which raises the gain. After extraction its least gain is 99.9 dB at ss, 85 C, 0.81 V against 97.7 dB without it at fs, -40 C, 0.81 V (`signoff sim signoff/opamp.toml ac` on a copy of 202cf57 with the fault's patch), so it stays on the list of open items. `doc/studies/input_upper_as_lower.rst` gives the schematic's figures and the variants that were tried.
 
@@ -241,16 +241,16 @@ The planted fault `input_upper_as_lower` passes the gain row. Since the CMRR men
 
 The range bench, `benches/range.sp`, holds OUT with a servo on INN and reads the DC gain, from the input error to OUT at 1 mHz, far below the dominant pole. The input common-mode range ends where that gain falls under 80 dB, the limit of the gain row, with OUT at 0.55 V, and the output swing ends there with both inputs at 0.55 V. A common-mode range whose gain holds up to the supply ends at the supply. No row uses the bench, so `make datasheet` runs it through `signoff sim` with `blocks/opamp/datasheet.toml`, which includes `signoff/opamp.toml` and adds the bench, at every corner, temperature and supply of the specification and `ss_passive_low`, 72 points. `tests/range_bench.test` runs it on behavioural op-amps whose four edges are worked out by hand and holds each within 3 mV.
 
-signoff runs its decks in ngspice's compatibility mode hsa, under which every DC point of this op-amp needs gmin stepping, also inside a sweep, at about 0.45 s a point. A first form of the bench swept each range in 5 mV steps and took 144 to 220 s a run, against 3 to 5 s outside that mode. The bench therefore finds each edge from its rail inwards by six steps of regula falsi on the gain, and a run takes about 8 s of one core. Its edges agreed with those of the sweep within 0.3 mV at sf, 27 C, 0.99 V. `make datasheet WORKERS=6` took 3 minutes at b9ec992, most of it the range bench, and gave these figures.
+signoff runs its decks in ngspice's compatibility mode hsa, under which every DC point of this op-amp needs gmin stepping, also inside a sweep, at about 0.45 s a point. A first form of the bench swept each range in 5 mV steps and took 144 to 220 s a run, against 3 to 5 s outside that mode. The bench therefore finds each edge from its rail inwards by six steps of regula falsi on the gain, and a run takes about 8 s of one core. Its edges agreed with those of the sweep within 0.3 mV at sf, 27 C, 0.99 V. In `.ci/run` on a clean clone at ea3dd08, after the CMRR mend, the range bench gave these figures.
 
 | figure | value | where |
 |---|---|---|
-| narrowest input common-mode range | 0.350 to 0.810 V | fs, -40 C, 0.81 V |
-| narrowest output swing | 0.111 to 0.696 V | fs, 85 C, 0.81 V |
-| input common-mode range at tt | 0.200 to 0.900 V | tt, 27 C, 0.9 V |
-| output swing at tt | 0.084 to 0.815 V | tt, 27 C, 0.9 V |
+| narrowest input common-mode range | 0.190 to 0.810 V | fs, -40 C, 0.81 V |
+| narrowest output swing | 0.114 to 0.692 V | fs, 85 C, 0.81 V |
+| input common-mode range at tt | 0.029 to 0.900 V | tt, 27 C, 0.9 V |
+| output swing at tt | 0.088 to 0.810 V | tt, 27 C, 0.9 V |
 
-The lower edge of the common-mode range is highest at -40 C and with slow PMOS, at fs and ss, which has not been analysed further. The output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at all 72 points. These ranges are those of the gain alone. The common-mode window of the sizing report also keeps 4 kT/q across the tail and the output devices, and is narrower.
+The lower edge of the common-mode range is highest at -40 C and with slow PMOS. Below the tail's saturation the replica lowers the fold sources' current with the tail's, so the gain falls off slowly, and the lower edge at fs, -40 C, 0.81 V is 0.190 V against 0.350 V before the mend. The output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at all 72 points. These ranges are those of the gain alone. The common-mode window of the sizing report also keeps 4 kT/q across the tail and the output devices, and is narrower.
 
 ## Set-up and use
 
