@@ -98,7 +98,6 @@ namespace eval ::nakprim::attempts {
     # The kept attempt's copies must give signoff's own figures.
     variable agreement 1e-6
 
-    variable ended ""
 }
 
 proc ::nakprim::attempts::usage {} {
@@ -501,52 +500,6 @@ proc ::nakprim::attempts::range_figures {} {
 # run.log, with signoff's .spiceinit where an init folder is given and with none
 # otherwise. After a failure no more jobs start, the running ones finish, and the
 # first failure is raised.
-proc ::nakprim::attempts::run_jobs {jobs workers} {
-    variable ended
-    set script {
-        cd "$1" || exit 1
-        if [ -n "$2" ]; then export SPICE_USERINIT_DIR="$2"; else unset SPICE_USERINIT_DIR; fi
-        exec ngspice -b run.sp > run.log 2>&1
-    }
-    set queue [dict keys $jobs]
-    set running [dict create]
-    set failures {}
-    set done 0
-    while {[dict size $running] || ([llength $queue] && ![llength $failures])} {
-        while {[llength $queue] && ![llength $failures] && [dict size $running] < $workers} {
-            set queue [lassign $queue name]
-            lassign [dict get $jobs $name] folder init
-            set channel [open |[list sh -c $script sh $folder $init] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list set ::nakprim::attempts::ended $channel]
-            dict set running $channel $name
-        }
-        vwait ::nakprim::attempts::ended
-        set channel $ended
-        if {![dict exists $running $channel]} {
-            continue
-        }
-        read $channel
-        if {![eof $channel]} {
-            continue
-        }
-        fileevent $channel readable {}
-        fconfigure $channel -blocking 1
-        set name [dict get $running $channel]
-        dict unset running $channel
-        if {[catch {close $channel} message]} {
-            lappend failures "$name: ngspice failed ($message), see [file join [lindex [dict get $jobs $name] 0] run.log]"
-        }
-        incr done
-        if {$done % 50 == 0} {
-            puts "attempts: $done of [dict size $jobs] runs done"
-        }
-    }
-    if {[llength $failures]} {
-        error "attempts: [lindex $failures 0]"
-    }
-}
-
 proc ::nakprim::attempts::write {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -960,7 +913,7 @@ proc ::nakprim::attempts::main {args} {
         }
     }
     puts "attempts: [dict size $jobs] ngspice runs on $workers workers"
-    run_jobs $jobs $workers
+    ::nakprim::crossings::run_jobs attempts $jobs $workers
 
     # Mismatch
     foreach name [dict keys $attempts] {

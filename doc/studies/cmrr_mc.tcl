@@ -368,38 +368,28 @@ proc ::nakprim::cmrr::main {args} {
         error "cmrr: signoff sim left no [file join $init .spiceinit]"
     }
     set folders [dict get [::nakprim::crossings::folders $out $bench 1] [::nakprim::crossings::point $corner $temp $vdd]]
-    set jobs {}
+    set jobs [dict create]
+    set roles [dict create]
     dict for {sample folder} $folders {
         if {$sample < 1} {
             continue
         }
         set classified [classify [devices [::nakprim::read_text [file join $folder cells.spice] netlist]]]
-        lappend jobs $sample $folder [file join $build copies sample_$sample] $classified
+        set copy [file join $build copies sample_$sample]
+        file mkdir $copy
+        file copy -force [file join $folder cells.spice] [file join $copy cells.spice]
+        set handle [open [file join $copy run.sp] w]
+        puts $handle [deck [::nakprim::read_text [file join $folder run.sp] deck] $classified]
+        close $handle
+        dict set jobs $sample [list $copy $init]
+        dict set roles $sample $classified
     }
-    set pending $jobs
-    set running {}
+    ::nakprim::crossings::run_jobs cmrr $jobs [dict get $options workers]
+
     set results [dict create]
-    while {[llength $pending] || [dict size $running]} {
-        while {[llength $pending] && [dict size $running] < [dict get $options workers]} {
-            set pending [lassign $pending sample folder copy classified]
-            set text [::nakprim::read_text [file join $folder run.sp] deck]
-            file mkdir $copy
-            file copy -force [file join $folder cells.spice] [file join $copy cells.spice]
-            set handle [open [file join $copy run.sp] w]
-            puts $handle [deck $text $classified]
-            close $handle
-            set pipe [open [list | sh -c "cd '$copy' && SPICE_USERINIT_DIR='$init' ngspice -b run.sp > run.log 2> run.err; echo \$?"] r]
-            dict set running $pipe [list $sample $copy $classified]
-        }
-        set pipe [lindex [dict keys $running] 0]
-        set status [string trim [read $pipe]]
-        close $pipe
-        lassign [dict get $running $pipe] sample copy classified
-        dict unset running $pipe
-        if {$status ne "0"} {
-            error "cmrr: sample $sample: ngspice exited with $status, see [file join $copy run.log]"
-        }
-        set figures [read_log [::nakprim::read_text [file join $copy run.log] log] $classified]
+    dict for {sample job} $jobs {
+        set copy [lindex $job 0]
+        set figures [read_log [::nakprim::read_text [file join $copy run.log] log] [dict get $roles $sample]]
         set signoff [dict get $runs $sample cmrr_db]
         if {abs([dict get $figures cmrr_db] - $signoff) > $agreement} {
             error "cmrr: sample $sample: the copy gives [dict get $figures cmrr_db] dB against signoff's $signoff dB"

@@ -5,6 +5,7 @@ source [file join [file dirname [file dirname $here]] blocks opamp sizing.tcl]
 source [file join $::nakprim::sizing::root blocks opamp spec.tcl]
 
 namespace eval ::nakprim::crossings {
+    variable ended ""
     variable temperatures {-40 85}
     variable supplies {0.81 0.99}
     variable processes {tt ss ff sf fs}
@@ -410,6 +411,56 @@ proc ::nakprim::crossings::simulate {study out workers} {
     # sampled design row that signoff would otherwise run at every crossing.
     lappend command --samples [expr {[dict exists $spec samples] ? [dict get $spec samples] : 0}]
     run_sim "crossings: $study" $command $out
+}
+
+# Runner of ngspice decks, each run.sp in a folder of its own, with signoff's
+# .spiceinit where a job names its folder. stderr goes to run.err, since ngspice's
+# warnings interleaved with the printed figures garble lines of run.log.
+proc ::nakprim::crossings::run_jobs {what jobs workers} {
+    variable ended
+    set script {
+        cd "$1" || exit 1
+        if [ -n "$2" ]; then export SPICE_USERINIT_DIR="$2"; else unset SPICE_USERINIT_DIR; fi
+        exec ngspice -b run.sp > run.log 2> run.err
+    }
+    set queue [dict keys $jobs]
+    set running [dict create]
+    set failures {}
+    set done 0
+    while {[dict size $running] || ([llength $queue] && ![llength $failures])} {
+        while {[llength $queue] && ![llength $failures] && [dict size $running] < $workers} {
+            set queue [lassign $queue name]
+            lassign [dict get $jobs $name] folder init
+            set channel [open |[list sh -c $script sh $folder $init] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list set ::nakprim::crossings::ended $channel]
+            dict set running $channel $name
+        }
+        vwait ::nakprim::crossings::ended
+        set channel $ended
+        if {![dict exists $running $channel]} {
+            continue
+        }
+        read $channel
+        if {![eof $channel]} {
+            continue
+        }
+        fileevent $channel readable {}
+        fconfigure $channel -blocking 1
+        set name [dict get $running $channel]
+        dict unset running $channel
+        if {[catch {close $channel} message]} {
+            set folder [lindex [dict get $jobs $name] 0]
+            lappend failures "$name: ngspice failed ($message), see [file join $folder run.log] and [file join $folder run.err]"
+        }
+        incr done
+        if {$done % 50 == 0} {
+            puts "$what: $done of [dict size $jobs] runs done"
+        }
+    }
+    if {[llength $failures]} {
+        error "$what: [lindex $failures 0]"
+    }
 }
 
 # signoff sim exits 1 when a row misses, which the table shows, so a run counts
