@@ -199,7 +199,8 @@ def specification(report_path, names, values_path, values, table_path, table):
             row["sampled"] = len(entries)
             row["typical"] = statistics.mean(entry["value"] for entry in entries)
             row["worst"] = worst["value"]
-            row["where"] = f"{SAMPLE.match(worst['where'].strip()).group(1)}, sample {SAMPLE.match(worst['where'].strip()).group(2)} of {len(entries)}"
+            corner, number_text = SAMPLE.match(worst["where"].strip()).groups()
+            row["where"] = f"{corner}, sample {number_text} of {len(entries)}"
         elif len(entries) == 1:
             row["single"] = True
             row["typical"] = row["worst"] = entries[0]["value"]
@@ -450,9 +451,13 @@ def count(number, word):
 SIZE_LIMIT = 51200
 
 
-def save_small(image, path):
+def save_palette(image, path):
     image.convert("RGB").quantize(colors=64).save(path, optimize=True)
-    size = os.path.getsize(path)
+    return os.path.getsize(path)
+
+
+def save_small(image, path):
+    size = save_palette(image, path)
     if size > SIZE_LIMIT:
         raise Refusal(f"{path}: {size} bytes, over the 50 KB limit of a built file")
 
@@ -480,9 +485,7 @@ def save_layout(source, path):
             scaled = image.resize((width, round(image.height * width / image.width)), Image.LANCZOS)
         if width == LAYOUT_WIDTHS[-1]:
             save_small(scaled, path)
-            return
-        scaled.convert("RGB").quantize(colors=64).save(path, optimize=True)
-        if os.path.getsize(path) <= SIZE_LIMIT:
+        elif save_palette(scaled, path) <= SIZE_LIMIT:
             return
 
 
