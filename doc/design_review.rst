@@ -95,14 +95,12 @@ Findings
      - ``opamp:faults:mirror_short_gain``, plus a single run of that fault to check
        that extraction still produces a netlist after LVS has failed.
    * - 6
-     - A follower stepped by 0.3 V around V_CM cannot slew at 0.81 V. OUT tops out
-       near 0.59 V and the input pair turns off under about 0.51 V, so no process
-       reaches the 90 % point.
-     - serious
-     - The slew bench uses an inverting connection with the inputs held at V_CM, and
-       OUT steps 0.2 V down from V_CM and back. The specification's slew rows state
-       this connection.
-     - ``opamp:spec:slew_rise``, by the slew bench at all 63 points.
+     - In a follower OUT also carries the gate capacitance on INN, so the rising
+       edge misses its stretch row.
+     - minor
+     - Not mended. The slew bench's gain of -1, whose ideal feedback doesn't load
+       OUT, holds it.
+     - ``nakprim:stretch:slew_rise``, README, section Slew.
    * - 7
      - CI would not fit in its 60 minutes on two cores. Each ngspice run spends
        about 4 s loading the kit's models. Six decks at 63 points took 41

@@ -715,7 +715,9 @@ def main():
               "The range bench holds OUT with a servo on INN and reads the DC gain, from the input error to OUT at "
               "1 mHz. The input common-mode range is where the gain stays at 80 dB or more with OUT at 0.55 V, and "
               "the output swing is where it does so with both inputs at 0.55 V. A common-mode range whose gain holds up "
-              "to the supply is given with the supply as its upper edge.",
+              "to the supply is given with the supply as its upper edge. Only the gain row holds over this range. "
+              "Below the common-mode window of the sizing report the bias falls with the common mode, and the "
+              "unity-gain frequency falls far under its row, so the op-amp is used inside that window.",
               f"The bench ran at {count(len(range_corners), 'corner')}, each at "
               f"{', '.join(f'{value:g}' for value in settings['temp'])} C and "
               f"{', '.join(f'{value:g}' for value in settings['vdd'])} V, {count(len(ranges), 'point')} in all. "
@@ -746,7 +748,9 @@ def main():
               f"The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V with 10 pF on OUT. The "
               f"input steps by 0.2 V, so OUT steps 0.2 V down and back. At {describe(TYPICAL)} the falling edge "
               f"slews at {show(by_name['slew_fall']['points'][TYPICAL])} V/ms and the rising edge at "
-              f"{show(by_name['slew_rise']['points'][TYPICAL])} V/ms, from 10 to 90 % of the step.",
+              f"{show(by_name['slew_rise']['points'][TYPICAL])} V/ms, from 10 to 90 % of the step. The bench's "
+              "feedback is an ideal source that doesn't load OUT. In a follower OUT also carries the gate capacitance "
+              "on INN, so the rising edge is slower and misses its stretch row.",
               "![Figure 2. Slew step](slew_step.png)",
               f"Figure 2. Slew step at {describe(TYPICAL)}. {named}",
               "## Offset",

@@ -73,7 +73,7 @@ The areas are those that `signoff run signoff/primitives.toml` reports. The inpu
 | port | meaning |
 |---|---|
 | VDD, VSS | supply, 0.81 to 0.99 V, and ground |
-| INP, INN | non-inverting and inverting inputs |
+| INP, INN | non-inverting and inverting inputs, common mode inside the sizing report's window (0.55 V in the benches) |
 | OUT | output, for 10 pF |
 | IBIAS | 100 nA sunk into the op-amp from a source at VDD |
 
@@ -134,7 +134,7 @@ The ac bench holds the op-amp in a follower at 0.55 V, with IBIAS fed from VDD a
 | `cmrr_mismatch` (our own) | at least 70 dB in every sample | 70.92 dB | tt, sample 31 of 40 | 70.26 dB | tt, sample 7 of 40 |
 | `psrr` (stretch) | at least 70 dB | 71.4 dB | fs, -40 C, 0.81 V | 70.8 dB | fs, -40 C, 0.81 V |
 | `noise_1k` (stretch) | at most 300 nV/rtHz | 244.8 nV/rtHz | fs, 85 C, 0.81 V | 244.7 nV/rtHz | fs, 85 C, 0.81 V |
-| `slew_rise` (stretch) | at least 40 V/ms | 42.08 V/ms | tt_passive_high, 85 C, 0.81 V | 43.09 V/ms | sf, 85 C, 0.81 V |
+| `slew_rise` (stretch) | at least 40 V/ms | 42.08 V/ms in the slew bench's gain of -1, missed in a follower (see Slew) | tt_passive_high, 85 C, 0.81 V | 43.09 V/ms | sf, 85 C, 0.81 V |
 | `slew_fall` (stretch) | at least 40 V/ms | 31.89 V/ms, missed | tt_passive_high, 85 C, 0.81 V | 31.61 V/ms, missed | tt_passive_high, 85 C, 0.81 V |
 | `area` (stretch) | at most 20,000 um2 | 37,902 um2, missed | bounding box | | |
 
@@ -142,7 +142,7 @@ The offset samples differ between the two runs, since the extracted devices are 
 
 ### Slew
 
-The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V, with 10 pF on OUT. The input steps by 0.2 V in 10 ns, so OUT steps 0.2 V down from 0.55 V and back, each edge with 50 us to settle. A follower can't be used, since at 0.81 V its output can't rise far above 0.59 V and the input pair cuts off below about 0.51 V, while the inverting stage keeps both inputs near 0.55 V. The feedback network is an ideal source that holds INN at the mean of the input and OUT, which is what two equal resistors would do, but it neither loads OUT nor forms a pole with the 500 um2 of gate on INN (the input pair and the replica half MR1). The deck prints the slew of each edge from 10 to 90 % of 0.2 V, taken from the level before the edge, and the time to settle within 2 mV of the level at the end of its window. An edge that stops short of 90 % fails its measure and voids the run. The transient has a fixed stop time of 102 us and a largest step of 50 ns. On the extracted netlist a run takes about 8 s of one core. Without a shunt of 1e18 ohm at every node it took 59 minutes at tt, 27 C, 0.9 V, at about 55 Newton iterations a time step, and gave slews 0.06 % lower than with the shunt. On the schematic, which runs in seconds either way, the shunt moved the slews by 0.03 % at most.
+The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V, with 10 pF on OUT. The input steps by 0.2 V in 10 ns, so OUT steps 0.2 V down from 0.55 V and back, each edge with 50 us to settle. The feedback network is an ideal source that holds INN at the mean of the input and OUT, which is what two equal resistors would do, but it neither loads OUT nor forms a pole with the 500 um2 of gate on INN (the input pair and the replica half MR1). In a follower OUT also carries the gate capacitance on INN, and the inputs move with the step, so the rising edge is slower. It misses the stretch row at sf, -40 C, 0.81 V, at tt_passive_high, 85 C, 0.81 V and at tt, 27 C, 0.9 V. The bench's feedback source keeps that capacitance off OUT, so its edges hold for a gain of -1 whose feedback network doesn't load OUT. The deck prints the slew of each edge from 10 to 90 % of 0.2 V, taken from the level before the edge, and the time to settle within 2 mV of the level at the end of its window. An edge that stops short of 90 % fails its measure and voids the run. The transient has a fixed stop time of 102 us and a largest step of 50 ns. On the extracted netlist a run takes about 8 s of one core. Without a shunt of 1e18 ohm at every node it took 59 minutes at tt, 27 C, 0.9 V, at about 55 Newton iterations a time step, and gave slews 0.06 % lower than with the shunt. On the schematic, which runs in seconds either way, the shunt moved the slews by 0.03 % at most.
 
 The two edges are set by different currents. On the rising edge N1 falls until the driver M9 is off, and the output load M10 charges the 10 pF and both compensation capacitors, whose other plates sit at the low-impedance nodes XB and XM, with its fixed current. The edge is a straight line. On the falling edge the driver can sink far more than the 550 nA, so the first stage sets the rate, through the input pair's current into the compensation capacitors. In a gain of -1 the pair sees half the output's error, at most 0.1 V, and its current falls with tanh of that error over 2 n kT/q as the edge goes on, so the edge rounds off towards its end. Integrating dV/dt = (I_tail/C_C) tanh(e/(4 n kT/q)) from an error of 0.18 V to 0.02 V gives the 10 to 90 % time. The inputs below are those of the sizing report at tt, 27 C, 0.9 V, with n = 1.331 and the 214 fF of a MiM unit, and the extracted edges those of `signoff run signoff/opamp.toml --only spec` at 2fd7ed9.
 
@@ -152,7 +152,7 @@ The two edges are set by different currents. On the rising edge N1 falls until t
 | fall, tail current at full switching | I_T / C_C, 204 nA into 2.354 pF | 86.7 V/ms | 42.84 V/ms |
 | fall, pair current as the error shrinks | 0.16 V / (C_C 4 n kT/q / I_T ln(sinh(0.18/k) / sinh(0.02/k))), k = 4 n kT/q | 40.9 V/ms | 42.84 V/ms |
 
-The rising edge matches the output stage's current within 4 %. The falling edge is half what the full tail current would give, since the pair never switches fully, and the hand form that follows the pair's current matches it within 5 %. The output stage's current sets no bound on the falling edge. The falling edge therefore scales with the first stage's bandwidth, I_T/(C_C 4 n kT/q). It misses the stretch row at 21 of the 72 points, at every process at 85 C, where kT/q is 19 % larger than at 27 C, and with high passives at 27 and 85 C, least 31.89 V/ms at tt_passive_high, 85 C, 0.81 V. The rising edge holds the row at every point, least 42.08 V/ms at the same point. Before the CMRR mend it missed at ss and sf, -40 C, 0.81 V, by 0.25 V/ms at most. Settling to 2 mV takes 5.5 to 10.7 us on the falling edge and 7.0 to 10.0 us on the rising edge over the 72 points. `tests/slew_bench.test` runs the deck on behavioural op-amps whose edges, settling time and failures are worked out by hand, and holds the hand figures of the table against the extracted edges at tt within 20 %. The full-tail figure of the falling edge misses that, and the case is a listed miss.
+The rising edge matches the output stage's current within 4 %. The falling edge is half what the full tail current would give, since the pair never switches fully, and the hand form that follows the pair's current matches it within 5 %. The output stage's current sets no bound on the falling edge. The falling edge therefore scales with the first stage's bandwidth, I_T/(C_C 4 n kT/q). It misses the stretch row at 21 of the 72 points, at every process at 85 C, where kT/q is 19 % larger than at 27 C, and with high passives at 27 and 85 C, least 31.89 V/ms at tt_passive_high, 85 C, 0.81 V. In the bench's gain of -1 the rising edge holds the row at every point, least 42.08 V/ms at the same point. Before the CMRR mend it missed at ss and sf, -40 C, 0.81 V, by 0.25 V/ms at most. Settling to 2 mV takes 5.5 to 10.7 us on the falling edge and 7.0 to 10.0 us on the rising edge over the 72 points. `tests/slew_bench.test` runs the deck on behavioural op-amps whose edges, settling time and failures are worked out by hand, and holds the hand figures of the table against the extracted edges at tt within 20 %. The full-tail figure of the falling edge misses that, and the case is a listed miss.
 
 ### Mismatch
 
@@ -250,7 +250,7 @@ signoff runs its decks in ngspice's compatibility mode hsa, under which every DC
 | input common-mode range at tt | 0.029 to 0.900 V | tt, 27 C, 0.9 V |
 | output swing at tt | 0.088 to 0.810 V | tt, 27 C, 0.9 V |
 
-The lower edge of the common-mode range is highest at -40 C and with slow PMOS. Below the tail's saturation the replica lowers the fold sources' current with the tail's, so the gain falls off slowly, and the lower edge at fs, -40 C, 0.81 V is 0.190 V against 0.350 V before the mend. The output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at all 72 points. These ranges are those of the gain alone. The common-mode window of the sizing report also keeps 4 kT/q across the tail and the output devices, and is narrower.
+The lower edge of the common-mode range is highest at -40 C and with slow PMOS. Below the tail's saturation the replica lowers the fold sources' current with the tail's, so the gain falls off slowly, and the lower edge at fs, -40 C, 0.81 V is 0.190 V against 0.350 V before the mend. The output swing is narrowest at 85 C and 0.81 V. The common-mode range holds up to the supply at all 72 points. Only the gain row holds over these ranges. The common-mode window of the sizing report also keeps 4 kT/q across the tail and the output devices, and is narrower. Below that window the bias falls with the common mode, and the unity-gain frequency falls far under its row, so the op-amp is used inside that window.
 
 ## Set-up and use
 
@@ -304,7 +304,7 @@ Four faults are planted in the op-amp. `compensation_tenth` cuts the MiM units o
 |---|---|---|
 | primitive library | `primitives:lvs:ring_*` | the bare ring samples, which signoff's LVS can't judge ('tool:' rows) |
 | op-amp | `opamp:faults:*` | a planted fault that its row does not catch |
-| stretch rows | `nakprim:stretch:*` | a stretch row of the specification that is measured and missed, with its worst figure |
+| stretch rows | `nakprim:stretch:*` | a stretch row of the specification that is missed, with its worst figure where a bench of the project measures it |
 | targets | `nakprim:target:*` | a target of our own that analysis and three recorded attempts showed out of reach, with the best figure and where the attempts are written |
 | neuron | `lif:*`, `nakprim:lif:*` | the next release's leaky integrate-and-fire neuron, whose specification `signoff/lif.limits.toml` is locked, and each of its parts, faults, views and studies |
 | synapse | `dpi:*`, `nakprim:dpi:*` | the differential-pair-integrator synapse, whose specification is locked only once a topology is shown to hold its rows |
