@@ -142,7 +142,7 @@ The offset samples differ between the two runs, since the extracted devices are 
 
 ### Slew
 
-The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V, with 10 pF on OUT. The input steps by 0.2 V in 10 ns, so OUT steps 0.2 V down from 0.55 V and back, each edge with 50 us to settle. The feedback network is an ideal source that holds INN at the mean of the input and OUT, which is what two equal resistors would do, but it neither loads OUT nor forms a pole with the 500 um2 of gate on INN (the input pair and the replica half MR1). In a follower OUT also carries the gate capacitance on INN, and the inputs move with the step, so the rising edge is slower. It misses the stretch row at sf, -40 C, 0.81 V, at tt_passive_high, 85 C, 0.81 V and at tt, 27 C, 0.9 V. The bench's feedback source keeps that capacitance off OUT, so its edges hold for a gain of -1 whose feedback network doesn't load OUT. The deck prints the slew of each edge from 10 to 90 % of 0.2 V, taken from the level before the edge, and the time to settle within 2 mV of the level at the end of its window. An edge that stops short of 90 % fails its measure and voids the run. The transient has a fixed stop time of 102 us and a largest step of 50 ns. On the extracted netlist a run takes about 8 s of one core. Without a shunt of 1e18 ohm at every node it took 59 minutes at tt, 27 C, 0.9 V, at about 55 Newton iterations a time step, and gave slews 0.06 % lower than with the shunt. On the schematic, which runs in seconds either way, the shunt moved the slews by 0.03 % at most.
+The slew bench holds the op-amp in an inverting stage of gain -1 around 0.55 V, with 10 pF on OUT. The input steps by 0.2 V in 10 ns, so OUT steps 0.2 V down from 0.55 V and back, each edge with 50 us to settle. The feedback network is an ideal source that holds INN at the mean of the input and OUT, which is what two equal resistors would do, but it neither loads OUT nor forms a pole with the 500 um2 of gate on INN (the input pair and the replica half MR1). Its edges therefore hold for a gain of -1 whose feedback network doesn't load OUT. In a follower OUT also carries that gate capacitance, and the inputs move with the step, so the rising edge is slower. It misses the stretch row at sf, -40 C, 0.81 V, at tt_passive_high, 85 C, 0.81 V and at tt, 27 C, 0.9 V. The deck prints the slew of each edge from 10 to 90 % of 0.2 V, taken from the level before the edge, and the time to settle within 2 mV of the level at the end of its window. An edge that stops short of 90 % fails its measure and voids the run. The transient has a fixed stop time of 102 us and a largest step of 50 ns. On the extracted netlist a run takes about 8 s of one core. Without a shunt of 1e18 ohm at every node it took 59 minutes at tt, 27 C, 0.9 V, at about 55 Newton iterations a time step, and gave slews 0.06 % lower than with the shunt. On the schematic, which runs in seconds either way, the shunt moved the slews by 0.03 % at most.
 
 The two edges are set by different currents. On the rising edge N1 falls until the driver M9 is off, and the output load M10 charges the 10 pF and both compensation capacitors, whose other plates sit at the low-impedance nodes XB and XM, with its fixed current. The edge is a straight line. On the falling edge the driver can sink far more than the 550 nA, so the first stage sets the rate, through the input pair's current into the compensation capacitors. In a gain of -1 the pair sees half the output's error, at most 0.1 V, and its current falls with tanh of that error over 2 n kT/q as the edge goes on, so the edge rounds off towards its end. Integrating dV/dt = (I_tail/C_C) tanh(e/(4 n kT/q)) from an error of 0.18 V to 0.02 V gives the 10 to 90 % time. The inputs below are those of the sizing report at tt, 27 C, 0.9 V, with n = 1.331 and the 214 fF of a MiM unit, and the extracted edges those of `signoff run signoff/opamp.toml --only spec` at 2fd7ed9.
 
